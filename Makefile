@@ -1,0 +1,39 @@
+# LOMITA-RAIL
+
+CONFIG := signoff/lomita_rail.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all run test signoff sim crossings clean
+
+all: test
+
+# Set up the test environment
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PYTHON)
+
+# Simulate the regulator at tt and print VOUT at 10 uA and 1 mA
+run:
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	$(SIM) function --corner tt
+
+# Run the project's tests
+test: $(PYTHON)
+	$(PYTHON) -m pytest -v tests
+
+# Whole sign-off run
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner: make sim BENCH=loop CORNER=tt
+BENCH ?= function
+CORNER ?= tt
+sim:
+	$(SIM) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

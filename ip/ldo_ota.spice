@@ -1,0 +1,109 @@
+* ldo_ota
+
+.subckt ldo_ota vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss
+
+* bias inputs
+* 4u/8u: 1 uA in strong inversion, unit of the NMOS sinks
+XMBN ibias_n ibias_n vss vss sg13_hv_nmos w=4u l=8u ng=1
+* two units of 4u/2u: 1 uA, Vov 0.14 V, unit of the PMOS sources
+XMBP ibias_p ibias_p vin vin sg13_hv_pmos w=8u l=2u ng=2
+
+* fixed tail
+* five units: 2.5 uA, Vov 0.14 V leaves the pair 0.3 V at ss_cold
+XMTF tail ibias_p vin vin sg13_hv_pmos w=20u l=2u ng=5
+
+* adaptive tail
+* ten units of adapt_p: 5 x I_replica, W/L 50 keeps Vdsat near 0.15 V at 30 uA
+* L 4u in the whole adaptive path: at L 2u the Vds spread cut the folding branches to 1.8 uA at 1 mA
+XMTA tail adapt_p vin vin sg13_hv_pmos w=200u l=4u ng=10
+* one unit diode, fed with 0.5 x I_replica
+XMAD adapt_p adapt_p vin vin sg13_hv_pmos w=20u l=4u ng=1
+* 0.5 x the replica diode
+XMAF adapt_p replica_n vss vss sg13_hv_nmos w=20u l=4u ng=2
+
+* input pair, n-well on tail
+* W/L 350: gm 35 uS at the 2.5 uA tail, 202 uS at ff_hot with the 24 uA tail
+XM1 fold_left inp tail tail sg13_hv_pmos w=350u l=1u ng=14
+XM2 fold_right inn tail tail sg13_hv_pmos w=350u l=1u ng=14
+
+* fixed folding sinks
+* four units: 4 uA, Vov 0.21 V, 128 um^2 for 0.6 mV sigma
+XMSFL fold_left ibias_n vss vss sg13_hv_nmos w=16u l=8u ng=4
+XMSFR fold_right ibias_n vss vss sg13_hv_nmos w=16u l=8u ng=4
+
+* adaptive folding sinks
+* 2.5 x the replica diode: half the adaptive tail increment into each side
+XMSAL fold_left replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
+XMSAR fold_right replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
+
+* NMOS cascodes
+* W/L 10: weak inversion at 2.75 uA, Vdsat near 0.1 V for the low out swing
+XMCNL mirror_gate casc_n fold_left vss sg13_hv_nmos w=10u l=1u ng=1
+XMCNR out casc_n fold_right vss sg13_hv_nmos w=10u l=1u ng=1
+
+* PMOS low-voltage cascode mirror
+* cascodes W/L 20: weak inversion, Vdsat near 0.1 V
+XMCPL mirror_gate casc_p load_left vin sg13_hv_pmos w=20u l=1u ng=1
+XMCPR out casc_p load_right vin sg13_hv_pmos w=20u l=1u ng=1
+* loads 60u/3u: 180 um^2 for 0.35 mV sigma, moderate inversion at 2.75 uA
+XMLL load_left mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
+XMLR load_right mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
+
+* NMOS cascode bias
+* one unit: 0.5 uA
+XMGNS casc_n ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
+* W/L 1/25: Vgs 0.3 V above the cascode's, sets the folding nodes near 0.35 V
+XMGN casc_n casc_n vss vss sg13_hv_nmos w=1u l=25u ng=1
+
+* PMOS cascode bias
+* W/L 1/2.2: Vsg 0.13 V above the cascode's, sets the loads' Vsd near 0.13 V
+XMGP casc_p casc_p vin vin sg13_hv_pmos w=1u l=2.2u ng=1
+* half unit: 0.5 uA
+XMGPS casc_p ibias_n vss vss sg13_hv_nmos w=2u l=8u ng=1
+
+* boost bias output
+* one unit: 0.5 uA out of ibias_b
+XMBB ibias_b ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
+
+* power-down hold
+* 2u/0.5u: outdrives the 3 uA of the folding branch by far, pulls out to vin
+XMRDY out ready vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+
+* replica drain held at vout
+* diode from vout, n-well on vout: gate one Vsg below vout
+XMRD replica_gate replica_gate vout vout sg13_hv_pmos w=2u l=1u ng=1
+* half unit: 0.5 uA through the diode
+XMRDS replica_gate ibias_n vss vss sg13_hv_nmos w=2u l=8u ng=1
+* cascode 8 x the diode, n-well on replica: replica equals vout at 4 uA
+XMRC replica_sense replica_gate replica replica sg13_hv_pmos w=16u l=1u ng=1
+
+* replica current limiter
+* in triode below the clamp; limits I_replica to 5.5 uA, tail to 30 uA
+XMLIM replica_sense limit_gate replica_n vss sg13_hv_nmos w=40u l=1u ng=4
+* replica diode 40u/4u, W/L 10: moderate inversion at 4 uA
+XMRN replica_n replica_n vss vss sg13_hv_nmos w=40u l=4u ng=4
+* limiter reference: 1 uA in 1/5.5 copies of the limiter and the replica diode
+XMLS limit_gate ibias_p vin vin sg13_hv_pmos w=8u l=2u ng=2
+XMLT limit_gate limit_gate limit_mid vss sg13_hv_nmos w=7.2u l=1u ng=1
+XMLB limit_mid limit_mid vss vss sg13_hv_nmos w=7.2u l=4u ng=1
+
+* wire loads
+* folding nodes: 50 um of Metal2 from the pair to the sinks
+XCWFL fold_left vss cparasitic c=5f
+XCWFR fold_right vss cparasitic c=5f
+* mirror gate: 40 um across the loads
+XCWMG mirror_gate vss cparasitic c=4f
+* tail: 100 um strap along the pair
+XCWTL tail vss cparasitic c=10f
+* cascode bias lines: 60 um each
+XCWCN casc_n vss cparasitic c=6f
+XCWCP casc_p vss cparasitic c=6f
+* bias inputs: 50 um each inside the block
+XCWBN ibias_n vss cparasitic c=5f
+XCWBP ibias_p vss cparasitic c=5f
+* replica mirror gate: 80 um to four mirror outputs
+XCWRN replica_n vss cparasitic c=8f
+XCWAP adapt_p vss cparasitic c=4f
+XCWRG replica_gate vss cparasitic c=3f
+
+.ends ldo_ota

@@ -1,0 +1,24 @@
+* lomita_rail
+
+.include ldo_bias.spice
+.include ldo_core.spice
+.include ldo_cout.spice
+
+.subckt lomita_rail vin vout vref pd vss
+
+* bias, start-up and power-down
+XBIAS vin pd ibias_n ibias_p ready vss ldo_bias
+
+* regulator core, sensed at vout
+XCORE vin vout vout vref ibias_n ibias_p ready vss ldo_core
+
+* output capacitor array
+XCOUT vout vss ldo_cout
+
+* wire loads
+* bias lines: 200 um each from the bias block to the core
+XCWBN ibias_n vss cparasitic c=20f
+XCWBP ibias_p vss cparasitic c=20f
+XCWRDY ready vss cparasitic c=20f
+
+.ends lomita_rail
