@@ -4,6 +4,8 @@ LOMITA-RAIL brown-out: 1 ms VIN ramp, dip to 1.15 V and back
 
 VSUPPLY vin_src 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.21m 1.15 1.31m 1.15 1.32m {vdd})
 RSUPPLY vin_src vin 0.5
+* supply pad and bond capacitance
+CSUPPLY vin 0 100p
 VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 VPD pd 0 0

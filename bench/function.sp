@@ -5,6 +5,8 @@ LOMITA-RAIL function: power-down, release, 10 uA and 1 mA, power-down again
 * supply, reference, power-down
 VSUPPLY vin_src 0 pwl(0 0 10u {vdd})
 RSUPPLY vin_src vin 0.5
+* supply pad and bond capacitance
+CSUPPLY vin 0 100p
 VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 VPD pd 0 pwl(0 {vlogic} 30u {vlogic} 30.001u 0 140u 0 140.001u {vlogic})

@@ -4,6 +4,8 @@ LOMITA-RAIL supply rejection at 1 mA
 
 VSUPPLY vin_src 0 dc {vdd} ac 1
 RSUPPLY vin_src vin 0.5
+* supply pad and bond capacitance
+CSUPPLY vin 0 100p
 VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 VPD pd 0 0

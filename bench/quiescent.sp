@@ -4,6 +4,8 @@ LOMITA-RAIL quiescent current at 10 uA load
 
 VSUPPLY vin_src 0 pwl(0 0 10u {vdd})
 RSUPPLY vin_src vin 0.5
+* supply pad and bond capacitance
+CSUPPLY vin 0 100p
 VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 VPD pd 0 pwl(0 {vlogic} 1u {vlogic} 1.001u 0)

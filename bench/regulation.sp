@@ -2,35 +2,69 @@ LOMITA-RAIL regulation: VIN 1.8, 2.1, 2.4 V at 10 uA and 1 mA
 .param vdd=2.1 vlogic=1.2
 .include ip/lomita_rail.spice
 
-* supply steps, each level held 30 us
-VSUPPLY vin_src 0 pwl(0 0 10u 1.8 130u 1.8 131u 2.1 190u 2.1 191u 2.4)
+* supply levels, 10 us ramps between them
+VSUPPLY vin_src 0 pwl(0 0 10u 1.8 130u 1.8 140u 2.1 200u 2.1 210u 2.4)
 RSUPPLY vin_src vin 0.5
+* supply pad and bond capacitance
+CSUPPLY vin 0 100p
 VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 VPD pd 0 pwl(0 {vlogic} 1u {vlogic} 1.001u 0)
 
 * load toggles between 10 uA and 1 mA inside each supply level
-VILOAD iload 0 pwl(0 10u 100u 10u 100.01u 1m 160u 1m 160.01u 10u 220u 10u 220.01u 1m)
+VILOAD iload 0 pwl(0 10u 100u 10u 100.01u 1m 170u 1m 170.01u 10u 240u 10u 240.01u 1m)
 BLOAD vout 0 i = v(iload) * min(1, max(0, v(vout) / 0.2))
 
 XDUT vin vout vref pd 0 lomita_rail
 
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(vin)
-tran 50n 250u 0 200n
+save v(vout) v(vin) @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids] @n.xdut.xcore.xboost.xnls.nsg13_hv_nmos[ids] @n.xdut.xcore.xboost.xnhs.nsg13_hv_nmos[ids]
+tran 50n 270u 0 200n
 meas tran v18_light find v(vout) at=99u
 meas tran v18_full find v(vout) at=129u
-meas tran v21_full find v(vout) at=159u
-meas tran v21_light find v(vout) at=189u
-meas tran v24_light find v(vout) at=219u
-meas tran v24_full find v(vout) at=249u
+meas tran v21_full find v(vout) at=169u
+meas tran v21_light find v(vout) at=199u
+meas tran v24_light find v(vout) at=239u
+meas tran v24_full find v(vout) at=269u
 echo "vout_v = $&v18_light"
 echo "vout_v = $&v18_full"
 echo "vout_v = $&v21_light"
 echo "vout_v = $&v21_full"
 echo "vout_v = $&v24_light"
 echo "vout_v = $&v24_full"
+* folding-branch currents at the three 1 mA points
+let fold_left = @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids]
+let fold_right = @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids]
+meas tran fold_left_18 find fold_left at=129u
+meas tran fold_right_18 find fold_right at=129u
+meas tran fold_left_21 find fold_left at=169u
+meas tran fold_right_21 find fold_right at=169u
+meas tran fold_left_24 find fold_left at=269u
+meas tran fold_right_24 find fold_right at=269u
+let fold_min = min(vecmin(fold_left_18), vecmin(fold_right_18))
+let fold_min = min(fold_min, vecmin(fold_left_21))
+let fold_min = min(fold_min, vecmin(fold_right_21))
+let fold_min = min(fold_min, vecmin(fold_left_24))
+let fold_min = min(fold_min, vecmin(fold_right_24))
+let fold_min_ua = fold_min * 1e6
+echo "fold_min_ua = $&fold_min_ua"
+* boost slow-path current at the six settled points
+* The fb-high switch feeds a x6 mirror into gate, so its share counts six times.
+let slow_path = max(abs(@n.xdut.xcore.xboost.xnls.nsg13_hv_nmos[ids]), 6 * abs(@n.xdut.xcore.xboost.xnhs.nsg13_hv_nmos[ids]))
+meas tran slow_18_light find slow_path at=99u
+meas tran slow_18_full find slow_path at=129u
+meas tran slow_21_full find slow_path at=169u
+meas tran slow_21_light find slow_path at=199u
+meas tran slow_24_light find slow_path at=239u
+meas tran slow_24_full find slow_path at=269u
+let slow_max = max(slow_18_light, slow_18_full)
+let slow_max = max(slow_max, slow_21_full)
+let slow_max = max(slow_max, slow_21_light)
+let slow_max = max(slow_max, slow_24_light)
+let slow_max = max(slow_max, slow_24_full)
+let slow_path_ua = slow_max * 1e6
+echo "slow_path_ua = $&slow_path_ua"
 let line_mv = (v24_full - v18_full) * 1000
 let load_mv = (v21_light - v21_full) * 1000
 echo "line_mv = $&line_mv"
