@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test signoff sim crossings clean
+.PHONY: all run test signoff sim netlists clean
 
 all: test
 
@@ -24,6 +24,10 @@ run:
 # Run the project's tests
 test: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
+
+# Type out the regular netlists
+netlists:
+	python3 ip/ldo_cout.py
 
 # Whole sign-off run
 signoff:

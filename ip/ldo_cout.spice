@@ -1,4 +1,5 @@
 * ldo_cout
+* typed out by ip/ldo_cout.py; edit that script, not this file
 
 .subckt ldo_cout vout vss
 

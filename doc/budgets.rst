@@ -1,0 +1,43 @@
+Budgets
+=======
+
+VOUT is 2 x VREF x (1 + e), and the untrimmed limit is 1.2 V +-40 mV over line, load, corners and every mismatch sample. The plan's first-cut numbers stand beside the simulated ones. Random terms are one sigma at VOUT.
+
+VOUT error
+----------
+
+======================================  ==============  ==========================================================
+Term                                    Plan            Simulated
+======================================  ==============  ==========================================================
+OTA input offset x 2                    3.0 mV sigma    2.4 mV sigma at 10 uA, 1.1 mV at 1 mA (MOS mismatch only,
+                                                        30 samples at tt, scratch run of the OTA's block harness)
+Divider ratio mismatch                  2.5 mV sigma    not run on its own; the whole-regulator spread below holds it
+Whole regulator, random                 4.0 mV sigma    3.02 mV sigma at tt, 2.83 at ss_cold, 3.22 at ff_hot
+                                                        (VOUT at 2.1 V and 10 uA, 30 samples, ``regulation``)
+OTA systematic offset x 2               4 mV            under 0.1 mV (nominal VOUT 1.2000 V at both loads and all
+                                                        three VIN, ``regulation``)
+Finite loop gain, 10 uA to 1 mA         2 mV            0.04 mV at tt, 0.03 at ss_cold, 0.28 at ff_hot (``load_mv``)
+Line, 1.8 to 2.4 V                      2 mV            0.002 mV at tt and ss_cold, 0.008 at ff_hot (``line_mv``)
+Temperature and leakage                 2 mV            under 0.3 mV between the corners' nominal VOUT
+Worst sample, all terms                 27.6 mV         8.9 mV (1.1911 V, ff_hot sample 9; ``vout_accuracy``)
+======================================  ==============  ==========================================================
+
+The worst of 90 samples lies 8.9 mV from 1.2 V, so 31 mV of the 40 mV window are left for layout effects and the reference, which is outside this IP. The mismatch models shift the mean by about -0.9 mV at every corner.
+
+Quiescent current
+-----------------
+
+At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 23.4 uA (``quiescent``). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin. The plan's branches are grouped to match.
+
+==================================================  =======  =========================================================
+Branch                                              Plan     Simulated
+==================================================  =======  =========================================================
+Divider (1.2 V over 240 kOhm of rhigh)              5 uA     4.9 uA (DC run of the divider alone)
+Bias mirror, detector, level shift, and ibias_n     4 uA     3.3 uA (``biasstart``: 2.3 uA own, 1.0 uA on ibias_n)
+OTA with ibias_p and ibias_b                        11 uA    11.8 uA (the OTA's block harness)
+Boost, idle                                         3 uA     2.9 uA (the boost's block harness)
+Replica, pass leakage and the rest                  0.5 uA   0.5 uA (the total less the rows above)
+Total                                               23 uA    23.4 uA
+==================================================  =======  =========================================================
+
+At 1 mA load the OTA draws 34 uA, because the tail and sinks grow with the replica current. The margin to the 120 uA limit is the reserve for faster recovery.
