@@ -77,7 +77,7 @@ The figures below come from one whole `signoff run signoff/lomita_rail.toml` of 
 | Least folding-branch current at 1 mA | 1 uA min | 2.26 | 2.45 | 1.87 | met |
 | Boost slow-path current when settled, 30 mismatch samples | 1 uA max | under 0.001 | under 0.001 | 0.0007 | met |
 
-The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The whole sign-off run took about 3 minutes on 8 cores.
+The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) took 120 s on 8 cores.
 
 ## Using it
 
