@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test signoff sim netlists clean
+.PHONY: all run test signoff sim netlists crossings clean
 
 all: test
 
@@ -38,6 +38,10 @@ BENCH ?= function
 CORNER ?= tt
 sim:
 	$(SIM) $(BENCH) --corner $(CORNER)
+
+# Crossings of the ranges, outside CI (about 15 minutes)
+crossings:
+	bash sweeps/crossings.sh
 
 clean:
 	rm -rf build

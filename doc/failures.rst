@@ -82,39 +82,106 @@ supply node had only 0.5 Ohm and device capacitance, a time constant of a few
 picoseconds. The benches now give the supply 100 pF of pad and bond
 capacitance, and every sample runs.
 
-Release recovery (row release_recovery, open)
----------------------------------------------
-After a 1 mA to 50 uA release, VOUT peaks at 1.29 to 1.31 V, dips to about
-1.10 to 1.15 V and settles slowly, so it stays outside the 2% band for 1059 ns
-at ss_cold, 1141 ns at tt and 1410 ns at ff_hot (limit 1000 ns). The OTA's
-tail node swings about 200 mV during the release and couples through the
-input pair's gate-to-well capacitance into fb, which sits behind 60 kOhm, so
-the OTA and the slow paths act on a false fb and drive the gate past its
-50 uA level. The tail of the recovery then runs at the light-load loop
-bandwidth. Attempts:
+Release recovery and burst release peak
+---------------------------------------
+After a 1 mA to 50 uA release, VOUT peaked at 1.29 to 1.31 V, dipped to about
+1.10 V and settled slowly: 1059 ns at ss_cold, 1141 ns at tt and 1410 ns at
+ff_hot (row ``release_recovery``, limit 1000 ns). The cause was the OTA's
+adaptive tail. Its ten-unit gate (800 um^2) on a diode fed with
+0.5 x I_replica followed the replica only slowly once the pass device turned
+off, so the tail stayed near 20 uA for about 1 us while the adaptive folding
+sinks had already turned off. The folding nodes rose to the tail (1.4 V at
+ff_hot), so the OTA had no gain and held the gate off. The tail's 350 mV swing
+coupled into fb, and this was the false fb seen before. The adaptive tail is
+now two units on a diode fed with 2.5 x I_replica, the same 5 x I_replica on
+a fifth of the gate. Recovery is 582 ns at ss_cold, 254 ns at tt and 266 ns
+at ff_hot.
+
+A release from 1 mA to 10 uA peaked at 1.329 V at ff_hot (row ``burst_peak``,
+limit 1.32 V). The rise path's kick into the gate also flows through Cc into
+vout, and at 10 uA of load nothing takes it out. A sink from vout now mirrors
+the kick (x32 of the rise diode, through its own PMOS copy and NMOS diode),
+and the clamp stops it together with the kick. The peak is 1.291 V at
+ss_cold, 1.300 V at tt and 1.312 V at ff_hot. Release recovery with the sink
+is 260 ns at ss_cold, 373 ns at tt and 428 ns at ff_hot.
+
+Earlier attempts, not kept:
 
 1. Feed-forward capacitor across the upper divider half raised from 1 pF to
    3.2 pF: 847 ns at tt, but 2000 ns (no settling in the window) at ff_hot.
-   Not kept.
-2. Input pair n-well on VIN instead of the tail: 947 ns at ss_cold, 1053 ns at
-   tt, 1292 ns at ff_hot. Not kept, because it gives up the tail headroom
-   that the pair's well on its source buys at ss_cold for a gain that does
-   not meet the row.
+2. Input pair n-well on VIN instead of the tail: 947 ns at ss_cold, 1053 ns
+   at tt and 1292 ns at ff_hot. It gave up tail headroom at ss_cold for a
+   gain that did not meet the row.
 3. fb low-pass filtered (250 ns) before the slow path, in the boost's block
    harness: 1.55 us, because the lag turned into ping-pong between the two
-   slow paths. Not kept.
+   slow paths.
+4. Rise-path capacitor raised from 1.5 pF to 1.7 pF: the peak did not fall.
+   The common gate's weak-inversion bias, not C2, sets how quickly it
+   detects the release.
+5. Sinks from vout in the boost: 40 uA switched by the slow high path's
+   decision, and x16 of the rise diode taken directly from rise_drain. At
+   ff_hot the release peak rose to 1.323 V (1.311 V before) and the burst
+   peak at 50 uA to 1.323 V, and recovery stayed at 1409 ns. The 16 um of
+   gate on rise_drain delayed the rise detector by about 5 ns. The
+   high-path sink acts on the same false fb, so it only steepened the dip.
 
-Burst release peak at ff_hot (row burst_peak, open)
----------------------------------------------------
-A release from 1 mA to 10 uA peaks at 1.329 V at ff_hot (limit 1.32 V). The
-boost's kick into the gate reaches the node between Rz and Cc only about 40 ns
-later, and that node then still pushes about 40 uA into vout for 80 ns. A
-larger rise-path capacitor (1.7 pF in place of 1.5 pF) did not lower the peak
-in the boost's block harness.
+Output dip at the release of pd
+-------------------------------
+At the release of pd the OTA pulls the gate 0.7 V down from VIN before the
+pass device conducts, and Cc couples that onto the output, which nothing
+holds at 0 V: -0.051 V at ss_cold, -0.031 V at tt (row
+``load_compliance_function``, limit -0.05 V). An NMOS follower from VIN in
+``ldo_ota`` now holds vout, its gate on a diode fed 0.5 uA from ibias_p: about
+12 uA at VOUT 0 V, off in regulation, unbiased in power-down. Its gate first
+sat on ibias_n, which at tt still rises when the gate falls (-0.031 V, not
+kept); ibias_b is later still at ss_cold. VOUT now stays at or above 0 V at
+the release; the quiescent current rises by 0.5 uA.
 
-Output dip at the release of pd (row load_compliance_function, open)
---------------------------------------------------------------------
-When pd is released, the OTA pulls the gate down from VIN by about 0.7 V
-before the pass device conducts, and Cc couples that onto the output, which
-has no charge to hold it yet. VOUT dips to -0.051 V at ss_cold (-0.031 V at
-tt), just past the bench's -0.05 V floor. No fix has been tried yet.
+Bias loop oscillating after a release of pd
+-------------------------------------------
+The crossings of the ranges (``make crossings``) found the function bench at
+ff, 2.4 V, 105 C with rppd and cmim at their high-value corner reading VOUT
+1.10 to 1.14 V. The Vgs/R core of ``ldo_bias`` oscillated after pd was
+released with VIN already up: the current swung from near 0 to 6.6 uA, and
+each dip let ``ready`` fall and the start-up device kick the loop again. The
+M1-M2 loop had its two poles, at follower_gate (about 60 fF) and at
+resistor_top (about 0.4 pF of gates), too close. A 0.5 pF cmim on
+follower_gate now makes that node the dominant pole. The new ``biasrelease``
+bench releases pd with VIN up and holds the settled ripple of the core
+current and any fall of ``ready`` (rows ``bias_release_settled``,
+``bias_release_ready``); without the capacitor it read 780% ripple at that
+crossing.
+
+Loop bench at light load read an unsettled operating point
+----------------------------------------------------------
+At 10 uA the DC iteration of the ``loop`` and ``psrr`` benches does not
+converge, and ngspice's fallback ran a transient of only 10 us: the adaptive
+tail's diode and its feed did not balance (0.4 pA against 22 nA at tt), and
+at the crossing ff, 2.4 V, 105 C with high-value rppd and cmim the bench read
+a phase margin of -97 deg around VOUT 1.144 V. Both benches now set the
+fallback to a 300 us transient starting with 10 ns steps. Phase margin at
+10 uA and tt reads 58.9 deg with it (60.5 deg before). A fallback with supply
+ramping after failed gmin stepping left the AC run with no loop gain
+(-308 dB), and a 100 ns first step stopped with 'timestep too small' at one
+crossing; neither is used.
+
+Brown-out return overshoot (row brownout_peak, open)
+----------------------------------------------------
+The ``brownout`` bench printed its highest VOUT, but no row held it until the
+crossings were read: on the return from the 1.15 V dip (10 us back to VIN)
+VOUT peaks at 1.489 V at ss_cold, 1.387 V at tt and 1.320 V at ff_hot
+(limit 1.32 V, the power-up ceiling). ``ready`` stays high through the dip
+while the bias collapses, so the OTA is unbiased, the gate is not held, and
+VOUT follows VIN up. The same detector also gives ``ready`` at VIN 0.85 V on
+a 1 ms ramp at ss_cold, while M1 carries femtoamps: the mirror carries
+start-up current before the Vgs/R loop regulates, and the copy beats the
+fixed sink, whose gate drive collapses at low VIN. Attempts:
+
+1. Detector fed from a copy of M1 (which conducts only once the loop
+   regulates) through a PMOS diode, 1:1 and then 1:10 with the output x20:
+   ``ready`` at VIN 1.49 V on the 1 ms ramp at ss_cold, but at 8.93 us and
+   10.06 us on the 10 us ramp (VIN 1.61 and 1.8 V, row ``ready_by_1v6``
+   needs 1.6 V), and at the crossing ff, 2.4 V, 105 C with high-value rppd
+   the reference fell into a relaxation oscillation after a release of pd:
+   each dip of M1's current dropped ``ready`` and switched the start-up
+   device on again (``biasrelease``: 2193% ripple). Not kept.

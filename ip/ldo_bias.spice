@@ -6,6 +6,7 @@ XM1 follower_gate resistor_top vss vss sg13_hv_nmos w=20u l=4u        ; W/L 5: V
 XM2 mirror_gate follower_gate resistor_top vss sg13_hv_nmos w=20u l=2u ; W/L 10: follower, low Vgs for headroom at 1.8 V ss_cold
 XM3 mirror_gate mirror_gate vin vin sg13_hv_pmos w=20u l=4u           ; W/L 5: Vsg 0.86 V at 1 uA ss_cold leaves M2 0.23 V
 XM4 follower_gate mirror_gate vin vin sg13_hv_pmos w=20u l=4u         ; matches M3, 1:1
+XCC follower_gate vss cap_cmim w=18u l=18u                             ; 0.5 pF: dominant pole of the M1-M2 loop, ahead of the 0.4 pF at resistor_top
 XR1 resistor_top resistor_1 vss rppd w=0.5u l=146u b=0                ; 8 segments, 600 kOhm: 1 uA at tt; +170 ppm/K
 XR2 resistor_1 resistor_2 vss rppd w=0.5u l=146u b=0                  ; segment 2 of 8
 XR3 resistor_2 resistor_3 vss rppd w=0.5u l=146u b=0                  ; segment 3 of 8
@@ -23,7 +24,7 @@ XMON ibias_n mirror_gate vin vin sg13_hv_pmos w=20u l=4u              ; copy of 
 XMOP ibias_p resistor_top vss vss sg13_hv_nmos w=20u l=4u             ; copy of M1: 1 uA in from the core's PMOS diode
 
 * start-up
-XMS follower_gate ready startup_source vin sg13_hv_pmos w=0.3u l=4u   ; lifts M2's gate until ready, R bounds the kick
+XMS follower_gate ready startup_source vin sg13_hv_pmos w=1.2u l=4u   ; lifts M2's gate until ready; W 1.2u charges the 0.5 pF on it within the ramp, R bounds the kick
 XMSE startup_source power_down vin vin sg13_hv_pmos w=0.5u l=0.5u     ; switch, open in power-down
 
 * conduction detector

@@ -51,6 +51,13 @@ XNR2 source_mirror rise_drain vss vss sg13_hv_nmos w=4u l=0.5u ng=4
 XPR1 source_mirror source_mirror vin vin sg13_hv_pmos w=4u l=0.5u ng=2
 * twelve fingers: x6, 70 uA peak into gate
 XPR2 gate source_mirror vin vin sg13_hv_pmos w=24u l=0.5u ng=12
+* output sink beside the gate kick: what the kick pushes through Cc into vout is taken back out
+* two fingers of 2u/0.5u: x1 of the source diode, a light extra load on source_mirror; the clamp stops it with the kick
+XPRV vout_mirror source_mirror vin vin sg13_hv_pmos w=4u l=0.5u ng=2
+* two fingers of 1u/0.5u diode
+XNVD vout_mirror vout_mirror vss vss sg13_hv_nmos w=2u l=0.5u ng=2
+* sixteen fingers: x8, x32 of the rise diode, near half the 70 uA gate kick taken from vout
+XNVO vout vout_mirror vss vss sg13_hv_nmos w=16u l=0.5u ng=16
 
 * sourcing clamp at 10 uA pass current
 * two 2.5u fingers of the pass array: 1:120 replica on gate
@@ -109,5 +116,7 @@ XCWLD low_decision vss cparasitic c=2f
 XCWHD high_decision vss cparasitic c=2f
 XCWLR low_ref vss cparasitic c=2f
 XCWHR high_ref vss cparasitic c=2f
+* output sink mirror: 30 um beside the rise output mirror
+XCWVM vout_mirror vss cparasitic c=3f
 
 .ends ldo_boost

@@ -13,13 +13,16 @@ XMBP ibias_p ibias_p vin vin sg13_hv_pmos w=8u l=2u ng=2
 XMTF tail ibias_p vin vin sg13_hv_pmos w=20u l=2u ng=5
 
 * adaptive tail
-* ten units of adapt_p: 5 x I_replica, W/L 50 keeps Vdsat near 0.15 V at 30 uA
+* two units of adapt_p: 5 x I_replica; 160 um^2 of gate in place of 800 so that adapt_p follows a release
+* With ten units on a diode fed 0.5 x I_replica the tail stayed near 20 uA for 1 us after a 1 mA release,
+* above the folding sinks, and the folding nodes rose to the tail: the OTA lost its gain (Design failures, Release recovery and burst release peak).
+* W/L 10: Vdsat near 0.35 V at 30 uA, inside the 0.7 V the tail leaves at VIN 1.8 V
 * L 4u in the whole adaptive path: at L 2u the Vds spread cut the folding branches to 1.8 uA at 1 mA
-XMTA tail adapt_p vin vin sg13_hv_pmos w=200u l=4u ng=10
-* one unit diode, fed with 0.5 x I_replica
+XMTA tail adapt_p vin vin sg13_hv_pmos w=40u l=4u ng=2
+* one unit diode, fed with 2.5 x I_replica: five times the former current, 240 um^2 of gate on adapt_p in place of 880
 XMAD adapt_p adapt_p vin vin sg13_hv_pmos w=20u l=4u ng=1
-* 0.5 x the replica diode
-XMAF adapt_p replica_n vss vss sg13_hv_nmos w=20u l=4u ng=2
+* 2.5 x the replica diode, a copy of the adaptive folding sinks
+XMAF adapt_p replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
 
 * input pair, n-well on tail
 * W/L 350: gm 35 uS at the 2.5 uA tail, 202 uS at ff_hot with the 24 uA tail
@@ -69,6 +72,19 @@ XMBB ibias_b ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
 * 2u/0.5u: outdrives the 3 uA of the folding branch by far, pulls out to vin
 XMRDY out ready vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 
+* release clamp on vout
+* When ready releases the gate, it falls about 0.7 V before the pass device conducts and Cc
+* couples that onto vout, which nothing holds at 0 V. The clamp holds it there.
+* one unit: 0.5 uA from ibias_p, the first bias line up after pd (ibias_n at tt and ibias_b
+* at ss_cold are still rising when the gate falls)
+XMCRS clamp_ref ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
+* 1u/2u diode: small gate, within 5% of its level before the gate starts to fall at every corner
+XMCRD clamp_ref clamp_ref vss vss sg13_hv_nmos w=1u l=2u ng=1
+* follower from vin, six fingers of 4u/2u: 24 x the diode, 12 uA into vout at VOUT 0 and more
+* below; off in regulation (Vgs -0.4 V at ss_cold, -0.6 V at ff_hot, threshold raised by the
+* 1.2 V source) and with no bias in power-down
+XMCL vin clamp_ref vout vss sg13_hv_nmos w=24u l=2u ng=6
+
 * replica drain held at vout
 * diode from vout, n-well on vout: gate one Vsg below vout
 XMRD replica_gate replica_gate vout vout sg13_hv_pmos w=2u l=1u ng=1
@@ -105,5 +121,7 @@ XCWBP ibias_p vss cparasitic c=5f
 XCWRN replica_n vss cparasitic c=8f
 XCWAP adapt_p vss cparasitic c=4f
 XCWRG replica_gate vss cparasitic c=3f
+* clamp reference: 30 um from the diode to the follower beside the output
+XCWCR clamp_ref vss cparasitic c=3f
 
 .ends ldo_ota

@@ -1,0 +1,55 @@
+* biasrelease: ldo_bias released from power-down with VIN already up
+.param vdd=2.1 vlogic=1.2
+.csparam vdd_cs={vdd}
+
+* supply, settled before the release
+Vsup supply 0 PWL(0 0 10u {vdd})
+Rsup supply vin 0.5
+* pd from {vlogic}, released at 20 us with a 1 ns edge
+Vpd pd 0 PWL(0 {vlogic} 20u {vlogic} 20.001u 0)
+
+XDUT vin pd ibias_n ibias_p ready 0 ldo_bias
+
+* loads as in ldo_ota
+Vprobe_n ibias_n load_n 0
+XLN load_n load_n 0 0 sg13_hv_nmos w=2u l=2u
+Vprobe_p load_p ibias_p 0
+XLP load_p load_p vin vin sg13_hv_pmos w=2u l=2u
+
+* gear: trapezoidal integration rings on the probe currents
+.options method=gear
+
+.control
+set num_threads=1
+save v(ready) @n.xdut.xm1.nsg13_hv_nmos[ids]
+tran 1n 60u 0 20n
+* A measure that fails keeps its start value 1e30, and its figure is not printed.
+let i_avg = 1e30
+let i_max = 1e30
+let i_min = 1e30
+meas tran i_avg avg @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
+meas tran i_max max @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
+meas tran i_min min @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
+* ready must rise after the release and then stay high
+let half = vdd_cs/2
+let t_rise = 1e30
+meas tran t_rise when v(ready)=$&half rise=1 from=20u
+if t_rise < 1e29
+  let ready_release_us = (t_rise - 20u)*1e6
+  echo "ready_release_us = $&ready_release_us"
+  let t_after = t_rise + 0.5u
+  let ready_low = 1e30
+  meas tran ready_low min v(ready) from=$&t_after to=60u
+  if ready_low < 1e29
+    let ready_dip_pct = 100*(vdd_cs - ready_low)/vdd_cs
+    echo "ready_dip_pct = $&ready_dip_pct"
+  end
+end
+if i_avg < 1e29
+  if i_avg > 0
+    let ripple_pct = 100*(i_max - i_min)/i_avg
+    echo "ripple_pct = $&ripple_pct"
+  end
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Crossings of the specification's ranges, outside CI
+set -euo pipefail
+cd "$(dirname "$0")/.."
+out=build/crossings
+mkdir -p "$out"
+
+# Run each block's shortest benches at every crossing, two at a time
+corners="ff_hot_low_vin ss_cold_high_vin ss_cold_fast_passives ff_hot_slow_passives"
+benches="biasstart biasrelease function loop loadstep burst powerup"
+for corner in $corners; do
+  for bench in $benches; do
+    echo "$bench $corner"
+  done
+done | xargs -P 2 -L 1 sh -c 'echo "running $0 at $1"; signoff sim sweeps/crossings.toml "$0" --corner "$1" --out "build/crossings/$0_$1" > "build/crossings/$0_$1.log" 2>&1 || echo "$0 at $1 failed"'
+
+# Print every row's verdict
+grep -h "^row " "$out"/*.log | sort

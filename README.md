@@ -27,12 +27,12 @@ Each block is one SPICE subcircuit under `ip/`, with the reason for each size be
 |---|---|---|
 | lomita_rail | vin vout vref pd vss | top level: ldo_bias, ldo_core, ldo_cout, with sense tied to vout |
 | ldo_core | vin vout sense vref ibias_n ibias_p ready vss | ldo_ota, ldo_boost, ldo_pass, ldo_miller, ldo_divider |
-| ldo_ota | vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss | folded-cascode OTA, PMOS pair W/L 350, adaptive tail (2.5 uA + 5 x replica, clamped near 30 uA) and sinks, replica cascode held at vout, ready pull-up on the gate |
-| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source), slow path (two comparators at about +-19 mV on fb, 10 uA), sourcing clamp at the 10 uA gate level |
+| ldo_ota | vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss | folded-cascode OTA, PMOS pair W/L 350, adaptive tail (2.5 uA + 5 x replica, clamped near 30 uA, on a small fast gate) and sinks, replica cascode held at vout, ready pull-up on the gate, follower that holds vout at 0 V when the gate falls at the release of pd |
+| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), slow path (two comparators at about +-19 mV on fb, 10 uA), sourcing clamp at the 10 uA gate level |
 | ldo_pass | vin gate vout replica | pass PMOS 600u/0.5u in 240 fingers, replica of one finger |
 | ldo_miller | gate vout vss | Cc 10 pF of cap_cmim in series with Rz 4 kOhm of rppd |
 | ldo_divider | sense fb vss | eight 30 kOhm rhigh units, 1:1, 5 uA, with 1 pF across the upper half |
-| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd, start-up device switched off by ready, conduction detector, pd level shifter |
+| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by ready, conduction detector, pd level shifter |
 | ldo_cout | vout vss | 25 cap_cmim units of 52u x 52u, 101 pF |
 
 | Pin | Direction | Function |
