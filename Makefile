@@ -39,7 +39,7 @@ CORNER ?= tt
 sim:
 	$(SIM) $(BENCH) --corner $(CORNER)
 
-# Crossings of the ranges, outside CI (about 15 minutes)
+# Crossings of the ranges, outside CI (about 10 minutes on 8 cores)
 crossings:
 	bash sweeps/crossings.sh
 

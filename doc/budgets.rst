@@ -27,17 +27,17 @@ The worst of 90 samples lies 8.9 mV from 1.2 V, so 31 mV of the 40 mV window are
 Quiescent current
 -----------------
 
-At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 23.4 uA (``quiescent``). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin. The plan's branches are grouped to match.
+At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 24.3 uA (``quiescent`` in the whole sign-off run of this tree). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin. The plan's branches are grouped to match.
 
 ==================================================  =======  =========================================================
 Branch                                              Plan     Simulated
 ==================================================  =======  =========================================================
 Divider (1.2 V over 240 kOhm of rhigh)              5 uA     4.9 uA (DC run of the divider alone)
-Bias mirror, detector, level shift, and ibias_n     4 uA     3.3 uA (``biasstart``: 2.3 uA own, 1.0 uA on ibias_n)
-OTA with ibias_p and ibias_b                        11 uA    11.8 uA (the OTA's block harness)
-Boost, idle                                         3 uA     2.9 uA (the boost's block harness)
-Replica, pass leakage and the rest                  0.5 uA   0.5 uA (the total less the rows above)
-Total                                               23 uA    23.4 uA
+Bias mirror, detectors, level shift, and ibias_n    4 uA     3.6 uA (``biasstart``: 2.6 uA own, 1.0 uA on ibias_n)
+OTA with ibias_p and ibias_b                        11 uA    12.3 uA (the OTA's block harness 11.8 uA, before the release clamp; its 0.5 uA reference added by ratio)
+Boost, idle                                         3 uA     2.9 uA (the boost's block harness, before the vout sink was added)
+Replica, pass leakage and the rest                  0.5 uA   0.6 uA (the total less the rows above)
+Total                                               23 uA    24.3 uA
 ==================================================  =======  =========================================================
 
 At 1 mA load the OTA draws 34 uA, because the tail and sinks grow with the replica current. The margin to the 120 uA limit is the reserve for faster recovery.

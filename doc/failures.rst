@@ -45,7 +45,8 @@ The first ``biasstart`` bench computed the start-up current from a copy of
 the device whose gate it tied to ``ready`` in the bench. A start-up device
 with its gate on vss (it never turns off) still read under 1%. The bench now
 reads the start-up and mirror devices' own drain currents, and the planted
-fault ``startup_never_off`` reads 65% at tt.
+fault ``startup_never_off`` reads 88% at tt (the sign-off's fault check of
+the current design).
 
 Boost bias kicked by the droop path
 -----------------------------------
@@ -165,8 +166,8 @@ ramping after failed gmin stepping left the AC run with no loop gain
 (-308 dB), and a 100 ns first step stopped with 'timestep too small' at one
 crossing; neither is used.
 
-Brown-out return overshoot (row brownout_peak, open)
-----------------------------------------------------
+Brown-out return overshoot (row brownout_peak), fixed
+-----------------------------------------------------
 The ``brownout`` bench printed its highest VOUT, but no row held it until the
 crossings were read: on the return from the 1.15 V dip (10 us back to VIN)
 VOUT peaks at 1.489 V at ss_cold, 1.387 V at tt and 1.320 V at ff_hot
@@ -185,3 +186,23 @@ fixed sink, whose gate drive collapses at low VIN. Attempts:
    the reference fell into a relaxation oscillation after a release of pd:
    each dip of M1's current dropped ``ready`` and switched the start-up
    device on again (``biasrelease``: 2193% ripple). Not kept.
+
+Fix: the mirror detector now drives an internal node, ``started``, which
+alone switches the start-up device, so start-up no longer waits on
+``ready`` and cannot relax against it. ``ready`` comes from a second
+detector: a copy of M1 (10u/2u) must outrun a 1:10 copy of M3, in series
+with a supply check, a long PMOS (0.3u/25u) with Vsg = VIN, near its zero
+temperature coefficient at 0.1 uA, against a tenth of the mirror. The check
+is needed because at ff_hot the bias loop already regulates from VIN
+1.05 V, below the 1.15 V of the dip. ``ready`` now falls in the dip at
+every corner, at VIN 1.482 V at ss_cold, 1.288 V at tt and 1.202 V at
+ff_hot (``brownout`` of the same run, rerun by hand with ``ready`` probed). Whole sign-off run of this tree: brown-out peak 1.231 V at
+ss_cold, 1.251 V at tt, 1.268 V at ff_hot; ``ready`` on the 10 us ramp at
+VIN 1.555 V at ss_cold (limit 1.6 V); ``biasrelease`` ripple 0% at every
+corner. On the 1 ms ramp ``ready`` rises at VIN 1.52, 1.37 and 1.28 V at
+ss_cold, tt and ff_hot (``biasstart``'s ``ready_us`` in the same run, 845,
+651 and 535 us into the ramp). Left
+over: at the crossing ff, 2.4 V, 105 C with slow passives ``ready`` falls
+only at VIN 1.150 V, 0.4 us after VIN reaches the bottom of the dip
+(``brownout`` at that crossing, rerun by hand with ``ready`` probed; VOUT
+peak 1.273 V there), so that crossing has no margin on the dip level.

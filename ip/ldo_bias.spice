@@ -15,7 +15,7 @@ XR5 resistor_4 resistor_5 vss rppd w=0.5u l=146u b=0                  ; segment 
 XR6 resistor_5 resistor_6 vss rppd w=0.5u l=146u b=0                  ; segment 6 of 8
 XR7 resistor_6 resistor_7 vss rppd w=0.5u l=146u b=0                  ; segment 7 of 8
 XR8 resistor_7 vss vss rppd w=0.5u l=146u b=0                         ; segment 8 of 8
-XCW1 mirror_gate vss cparasitic c=10f                                 ; estimate: five PMOS gates and wiring
+XCW1 mirror_gate vss cparasitic c=10f                                 ; estimate: six PMOS gates and wiring
 XCW2 resistor_top vss cparasitic c=10f                                ; estimate: resistor head and wiring
 XCW3 follower_gate vss cparasitic c=3f                                ; estimate: M2 gate wiring
 
@@ -24,10 +24,12 @@ XMON ibias_n mirror_gate vin vin sg13_hv_pmos w=20u l=4u              ; copy of 
 XMOP ibias_p resistor_top vss vss sg13_hv_nmos w=20u l=4u             ; copy of M1: 1 uA in from the core's PMOS diode
 
 * start-up
-XMS follower_gate ready startup_source vin sg13_hv_pmos w=1.2u l=4u   ; lifts M2's gate until ready; W 1.2u charges the 0.5 pF on it within the ramp, R bounds the kick
+XMS follower_gate started startup_source vin sg13_hv_pmos w=1.2u l=4u ; lifts M2's gate until the mirror conducts; W 1.2u charges the 0.5 pF on it within the ramp, R bounds the kick
 XMSE startup_source power_down vin vin sg13_hv_pmos w=0.5u l=0.5u     ; switch, open in power-down
 
-* conduction detector
+* conduction detector: ends start-up once the mirror conducts, not ready
+* A conducting mirror holds M2's gate up by itself (M4), so start-up may end here; ready
+* does not switch the start-up device, so it cannot relax against it.
 XMDC sense mirror_gate vin vin sg13_hv_pmos w=20u l=4u                ; copy of M3: 1 uA against the fixed sink
 XMDF sense enable vss vss sg13_hv_nmos w=0.3u l=100u                  ; fixed sink, 0.2 to 0.4 uA: under half the copy
 XMCS sense power_down vss vss sg13_hv_nmos w=0.5u l=0.5u              ; holds sense low in power-down
@@ -35,8 +37,34 @@ XCW4 sense vss cparasitic c=3f                                        ; estimate
 XMI1N idle sense vss vss sg13_hv_nmos w=0.5u l=0.5u                   ; inverter, minimum NMOS
 XMI1P idle sense vin vin sg13_hv_pmos w=2u l=0.5u                     ; strong PMOS: idle follows VIN first on a ramp
 XCI idle vin cap_cmim w=2u l=2u                                       ; 6 fF: idle rides up with a fast VIN ramp
-XMI2N ready idle vss vss sg13_hv_nmos w=1u l=0.5u                     ; holds ready low while idle is weak
-XMI2P ready idle vin vin sg13_hv_pmos w=0.5u l=1u                     ; weak PMOS, enough for a few fF in the core
+XMI2N started idle vss vss sg13_hv_nmos w=1u l=0.5u                   ; holds started low while idle is weak
+XMI2P started idle vin vin sg13_hv_pmos w=0.5u l=1u                   ; weak PMOS, enough for the start-up gate
+XCW7 started vss cparasitic c=2f                                      ; estimate: start-up gate and wiring
+
+* regulation detector: ready
+* The M1 copy conducts only once the Vgs/R loop regulates (M1 carries femtoamps while the
+* mirror runs on start-up current below VIN 1.45 V at ss_cold). At ff_hot the loop already
+* regulates at VIN 1.05 V, below the 1.15 V brown-out level where the regulator cannot work,
+* so a supply check joins it in series.
+XMRP fault mirror_gate vin vin sg13_hv_pmos w=2u l=4u                 ; 1:10 copy of M3: 0.1 uA pull-up, trips at M1 near 10% of the mirror
+XMRV fault supply_ok regulating vss sg13_hv_nmos w=1u l=0.5u          ; switch: passes the M1 copy only with VIN above the supply check
+XMRM regulating resistor_top vss vss sg13_hv_nmos w=10u l=2u          ; copy of M1 at its W/L 5, quarter gate: off until the loop regulates
+XMRR fault enable vin vin sg13_hv_pmos w=0.5u l=0.5u                  ; holds fault at VIN in power-down
+XCF fault vin cap_cmim w=2u l=2u                                      ; 6 fF: fault rides up with a fast VIN ramp
+XCW8 fault vss cparasitic c=3f                                        ; estimate: inverter gate and wiring
+XMRN ready fault vss vss sg13_hv_nmos w=1u l=0.5u                     ; ready low while fault is high, also at VIN 1.15 V
+XMRQ ready fault vin vin sg13_hv_pmos w=1u l=0.5u                     ; drives the 20 fF ready line and the OTA's hold gate
+
+* supply check: supply_ok high from VIN 1.28 V at ss_cold, 1.37 V at tt, 1.29 V at ff_hot (slow ramp)
+* A long PMOS with Vsg = VIN sits near its zero temperature coefficient at 0.1 uA, so its
+* current is one function of VIN at every corner; it must outrun a tenth of the mirror,
+* which runs (on start-up current) from VIN 0.8 V on, before M1 does at ff_hot.
+XMVP supply_ok power_down vin vin sg13_hv_pmos w=0.3u l=25u           ; 0.1 uA at Vsg 1.3 to 1.4 V, spread 0.1 V over the corners; off in power-down
+XMVQ supply_ref mirror_gate vin vin sg13_hv_pmos w=2u l=4u            ; 1:10 copy of M3: 0.08 to 0.11 uA
+XMVD supply_ref supply_ref vss vss sg13_hv_nmos w=2u l=4u             ; diode for it
+XMVN supply_ok supply_ref vss vss sg13_hv_nmos w=2u l=4u              ; 1:1 of the diode: the sink the long PMOS must outrun
+XCW9 supply_ok vss cparasitic c=2f                                    ; estimate: switch gate and wiring
+XCW10 supply_ref vss cparasitic c=2f                                  ; estimate: two NMOS gates and wiring
 
 * power-down level shift
 XMLI enable pd vss vss sg13_hv_nmos w=1u l=0.5u                       ; W/L 2: pd 1.08 V at ss_cold sinks 19 uA against the pull-up

@@ -7,7 +7,7 @@ mkdir -p "$out"
 
 # Run each block's shortest benches at every crossing, two at a time
 corners="ff_hot_low_vin ss_cold_high_vin ss_cold_fast_passives ff_hot_slow_passives"
-benches="biasstart biasrelease function loop loadstep burst powerup"
+benches="biasstart biasrelease function loop psrr loadstep burst powerup brownout"
 for corner in $corners; do
   for bench in $benches; do
     echo "$bench $corner"

@@ -32,7 +32,7 @@ Each block is one SPICE subcircuit under `ip/`, with the reason for each size be
 | ldo_pass | vin gate vout replica | pass PMOS 600u/0.5u in 240 fingers, replica of one finger |
 | ldo_miller | gate vout vss | Cc 10 pF of cap_cmim in series with Rz 4 kOhm of rppd |
 | ldo_divider | sense fb vss | eight 30 kOhm rhigh units, 1:1, 5 uA, with 1 pF across the upper half |
-| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by ready, conduction detector, pd level shifter |
+| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by a conduction detector, ready from a regulation detector (M1 copy) in series with a supply check, pd level shifter |
 | ldo_cout | vout vss | 25 cap_cmim units of 52u x 52u, 101 pF |
 
 | Pin | Direction | Function |
@@ -51,31 +51,34 @@ The figures below come from one whole `signoff run signoff/lomita_rail.toml` of 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1916 to 1.2046 | 1.1924 to 1.2045 | 1.1911 to 1.2051 | met |
+| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1927 to 1.2077 | 1.1930 to 1.2073 | 1.1926 to 1.2083 | met |
 | VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2000 | 1.2000 | 1.2003 | met |
-| Phase margin, 10 uA / 1 mA | 45 deg min | 60.5 / 95.8 | 62.0 / 101.3 | 59.6 / 86.8 | met |
-| Unity-gain frequency, 10 uA / 1 mA | | 208 kHz / 2.22 MHz | 256 kHz / 3.09 MHz | 172 kHz / 1.70 MHz | |
+| Phase margin, 10 uA / 1 mA | 45 deg min | 58.9 / 94.7 | 60.9 / 101.3 | 59.7 / 85.4 | met |
+| Unity-gain frequency, 10 uA / 1 mA | | 222 kHz / 2.11 MHz | 272 kHz / 2.86 MHz | 172 kHz / 1.65 MHz | |
 | Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 121 | 109 | 135 | met |
 | Undershoot, stretch goal | 120 mV max | 121 | 109 | 135 | missed (stretch) |
-| Recovery after the step | 1000 ns max | 436 | 379 | 509 | met |
-| PSRR at 10 kHz, 1 mA | 40 dB min | 45.4 | 46.3 | 44.5 | met |
-| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 11.9 / 9.7 | 12.5 / 12.3 | 10.5 / 9.0 | met |
-| Power-up peak | 1.32 V max | 1.254 | 1.218 | 1.307 | met |
-| Start-up device current after start-up | 1% max | 2e-7 | 4e-11 | 8e-5 | met |
-| Quiescent current at 10 uA load | 120 uA max | 23.4 | | | met |
+| Recovery after the step | 1000 ns max | 342 | 325 | 376 | met |
+| PSRR at 10 kHz, 1 mA | 40 dB min | 45.4 | 46.2 | 44.4 | met |
+| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 11.1 / 10.0 | 12.6 / 12.6 | 10.8 / 8.8 | met |
+| Power-up peak, 10 uA / 1 mA | 1.32 V max | 1.237 / 1.229 | 1.201 / 1.236 | 1.306 / 1.249 | met |
+| Start-up device current after start-up | 1% max | 3e-7 | 4e-11 | 2e-4 | met |
+| Quiescent current at 10 uA load | 120 uA max | 24.3 | | | met |
 | Model undershoot against transistors | 15% max | | | | model not built |
-| Release peak, 1 mA to 50 uA | 1.32 V max | 1.297 | 1.287 | 1.311 | met |
-| Release recovery | 1000 ns max | 1141 | 1059 | 1410 | not met |
-| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 136 | 124 | 148 | met |
-| Burst: release peak, 1 mA to 10 or 50 uA | 1.32 V max | 1.314 | 1.302 | 1.329 | not met at ff_hot |
+| Release peak, 1 mA to 50 uA | 1.32 V max | 1.297 | 1.288 | 1.308 | met |
+| Release recovery | 1000 ns max | 373 | 260 | 428 | met |
+| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 143 | 134 | 167 | met |
+| Burst: release peak, 1 mA to 10 or 50 uA | 1.32 V max | 1.300 | 1.291 | 1.312 | met |
 | Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2000 | 1.2000 | 1.2003 | met |
-| VOUT with pd high, before and after operation | 0.05 V max | 0.0001 | 0.0001 | 0.0004 | met |
-| VIN current with pd high | 1 uA max | 0.044 | 0.029 | 0.093 | met |
-| Lowest VOUT at power-up / over the function bench | -0.05 V min | -0.017 / -0.031 | -0.017 / -0.051 | -0.005 / -0.003 | power-up met, function bench not met at ss_cold |
-| VIN when ready rises | 1.6 V max | 1.41 | 1.42 | 1.51 | met |
+| Brown-out, highest VOUT, the 10 us return from 1.15 V included | 1.32 V max | 1.251 | 1.231 | 1.268 | met |
+| VOUT with pd high, before / after operation | 0.05 V max | 0.00002 / 0.0001 | 0.00002 / 0.0001 | 0.0006 / 0.0004 | met |
+| VIN current with pd high, before / after operation | 1 uA max | 0.013 / 0.043 | 0.003 / 0.029 | 0.082 / 0.092 | met |
+| Lowest VOUT at power-up / over the function bench | -0.05 V min | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| VIN when ready rises, 10 us ramp | 1.6 V max | 1.423 | 1.555 | 1.430 | met |
+| VOUT at the loop / supply-rejection benches' operating points | 1.16 to 1.24 V | 1.2000 / 1.2000 | 1.2000 / 1.2000 | 1.2005 / 1.2000 | met |
+| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0007 | 0 / 0.0002 | 0 / 0.005 | met |
 | Bias currents ibias_n / ibias_p | 0.5 to 2 uA | 1.00 / 0.99 | 1.08 / 1.05 | 0.84 / 0.85 | met |
-| Least folding-branch current at 1 mA | 1 uA min | 2.26 | 2.45 | 1.87 | met |
-| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | under 0.001 | under 0.001 | 0.0007 | met |
+| Least folding-branch current at 1 mA | 1 uA min | 2.34 | 2.52 | 1.93 | met |
+| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | under 0.001 | under 0.001 | 0.0011 | met |
 
 The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) took 120 s on 8 cores.
 
@@ -89,6 +92,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `sig
 | `make test` | sets up a Python environment in `build/venv` and runs the tests (the command that `.ci/run` calls) |
 | `make sim BENCH=loop CORNER=ff_hot` | one bench at one corner, with its deck and log left under `build/signoff` |
 | `make signoff` | the whole sign-off run |
+| `make crossings` | the shorter benches at four crossings of the ranges, outside CI (about 10 minutes) |
 
 To simulate the regulator in a deck of your own, include `ip/lomita_rail.spice`, which includes its blocks, and load the kit's corner libraries for MOS (hv), resistors and capacitors.
 
@@ -109,8 +113,28 @@ The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` 
 | quiescent | VIN current less load current at 10 uA |
 | biasstart | ldo_bias alone on 10 us and 1 ms ramps: start-up device current as a share of the mirror current |
 | biaspins | ldo_bias with the OTA's diode loads: both bias currents with their sign, and the off state |
+| biasrelease | ldo_bias alone, pd released at 20 us with VIN up: ripple of the bias current 40 to 60 us, fall of ready after it has risen |
 
 Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
+
+## Crossings
+
+The three corners of the sign-off pair slow devices with low VIN, cold and slow passives, and fast devices with high VIN, heat and fast passives. `make crossings` (`sweeps/crossings.toml`) runs the benches biasstart, biasrelease, function, loop, psrr, loadstep, burst, powerup and brownout at four corners that cross those pairings: ff_hot_low_vin (ff, 1.8 V, 105 C, fast passives), ss_cold_high_vin (ss, 2.4 V, -40 C, slow passives), ss_cold_fast_passives (ss, 1.8 V, -40 C, fast passives) and ff_hot_slow_passives (ff, 2.4 V, 105 C, slow passives). The regulation, quiescent and biaspins benches are not run there. In the last run, on this tree, every row was met at all four except the stretch goal for the undershoot:
+
+| Figure | Limit | Worst over the four crossings | Where |
+|---|---|---|---|
+| Phase margin at 10 uA | 45 deg min | 54.1 | ss_cold_fast_passives |
+| PSRR at 10 kHz | 40 dB min | 42.2 | ff_hot_slow_passives |
+| Undershoot | 200 mV max (stretch 120) | 138 | ff_hot_low_vin |
+| Recovery / release recovery | 1000 ns max | 499 / 690 | ff_hot_slow_passives |
+| Release peak / burst release peak | 1.32 V max | 1.312 / 1.316 | ff_hot_low_vin |
+| Burst drop | 200 mV max | 171 | ff_hot_low_vin |
+| Power-up settling / peak | 20 us / 1.32 V max | 11.8 / 1.296 | ss_cold_fast_passives / ff_hot_slow_passives |
+| VIN when ready rises | 1.6 V max | 1.578 | ss_cold_fast_passives |
+| Brown-out peak | 1.32 V max | 1.273 | ff_hot_slow_passives |
+| VIN current with pd high | 1 uA max | 0.096 | ff_hot_slow_passives |
+
+The crossings are not in CI, and the stretch goal for the undershoot is missed at ff_hot_low_vin (138 mV) and ff_hot_slow_passives (131 mV), as at ff_hot.
 
 ## Documents
 
