@@ -80,7 +80,7 @@ The figures below come from one whole `signoff run signoff/lomita_rail.toml` of 
 | Least folding-branch current at 1 mA | 1 uA min | 2.34 | 2.52 | 1.93 | met |
 | Boost slow-path current when settled, 30 mismatch samples | 1 uA max | under 0.001 | under 0.001 | 0.0011 | met |
 
-The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) took 120 s on 8 cores.
+The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) on a clean clone took 203 s on 8 cores and ended SIGNOFF OPEN.
 
 ## Using it
 
