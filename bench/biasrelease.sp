@@ -30,23 +30,26 @@ let i_min = 1e30
 meas tran i_avg avg @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
 meas tran i_max max @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
 meas tran i_min min @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
-* ready must rise after the release and then stay high
+* ready must rise after the release and stay high from 5 us after it to the end
+* The window is fixed, so a ready that rises late reads as a deep fall.
 let half = vdd_cs/2
 let t_rise = 1e30
 meas tran t_rise when v(ready)=$&half rise=1 from=20u
 if t_rise < 1e29
   let ready_release_us = (t_rise - 20u)*1e6
   echo "ready_release_us = $&ready_release_us"
-  let t_after = t_rise + 0.5u
   let ready_low = 1e30
-  meas tran ready_low min v(ready) from=$&t_after to=60u
+  meas tran ready_low min v(ready) from=25u to=60u
   if ready_low < 1e29
     let ready_dip_pct = 100*(vdd_cs - ready_low)/vdd_cs
     echo "ready_dip_pct = $&ready_dip_pct"
   end
 end
+* The ripple is printed only for a running core: a dead one, flat at femtoamps, would read 0%.
 if i_avg < 1e29
-  if i_avg > 0
+  let iref_ua = i_avg*1e6
+  echo "iref_ua = $&iref_ua"
+  if i_avg > 0.1u
     let ripple_pct = 100*(i_max - i_min)/i_avg
     echo "ripple_pct = $&ripple_pct"
   end

@@ -47,7 +47,7 @@ XCW7 started vss cparasitic c=2f                                      ; estimate
 * regulates at VIN 1.05 V, below the 1.15 V brown-out level where the regulator cannot work,
 * so a supply check joins it in series.
 XMRP fault mirror_gate vin vin sg13_hv_pmos w=2u l=4u                 ; 1:10 copy of M3: 0.1 uA pull-up, trips at M1 near 10% of the mirror
-XMRV fault supply_ok regulating vss sg13_hv_nmos w=1u l=0.5u          ; switch: passes the M1 copy only with VIN above the supply check
+XMRV fault supply_ok regulating vss sg13_hv_nmos w=1u l=0.5u          ; switch: passes the M1 copy only with VIN above the supply check; 1u/0.5u: short, its drop at 0.1 uA is small
 XMRM regulating resistor_top vss vss sg13_hv_nmos w=10u l=2u          ; copy of M1 at its W/L 5, quarter gate: off until the loop regulates
 XMRR fault enable vin vin sg13_hv_pmos w=0.5u l=0.5u                  ; holds fault at VIN in power-down
 XCF fault vin cap_cmim w=2u l=2u                                      ; 6 fF: fault rides up with a fast VIN ramp

@@ -113,7 +113,7 @@ The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` 
 | quiescent | VIN current less load current at 10 uA |
 | biasstart | ldo_bias alone on 10 us and 1 ms ramps: start-up device current as a share of the mirror current |
 | biaspins | ldo_bias with the OTA's diode loads: both bias currents with their sign, and the off state |
-| biasrelease | ldo_bias alone, pd released at 20 us with VIN up: ripple of the bias current 40 to 60 us, fall of ready after it has risen |
+| biasrelease | ldo_bias alone, pd released at 20 us with VIN up: ripple of the bias current 20 to 40 us after the release, fall of ready from 5 us after it |
 
 Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
 
