@@ -10,8 +10,9 @@ Bias start-up starved the mirror
 The first start-up device of ``ldo_bias`` was an NMOS that pulled the mirror
 gate down. At ss_cold it starved the follower, so the loop stayed in start-up
 until VIN reached 1.8 V. The start-up device is now a PMOS that lifts the
-follower's gate, with the 600 kOhm resistor bounding its push, and it is
-switched off by ``ready``.
+follower's gate, with the 600 kOhm resistor bounding its push. It was
+switched off by ``ready``; it is now switched off by the conduction
+detector's own node ``started`` (see Brown-out return overshoot).
 
 False ready at low VIN
 ----------------------
@@ -19,7 +20,8 @@ The first conduction detector compared an NMOS copy of the mirror current
 with a weak PMOS pull-up. At ss_cold ``ready`` went high at VIN 0.7 to 1.1 V,
 before the mirror conducted. The detector now compares a PMOS copy of the
 mirror against a fixed long NMOS sink, which only a conducting mirror can
-overcome.
+overcome. That detector now ends start-up only; ``ready`` comes from the
+regulation detector described under Brown-out return overshoot.
 
 Folding branches thinned by the adaptive path
 ---------------------------------------------
