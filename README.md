@@ -75,12 +75,12 @@ The figures below come from one whole `signoff run signoff/lomita_rail.toml` of 
 | Lowest VOUT at power-up / over the function bench | -0.05 V min | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | VIN when ready rises, 10 us ramp | 1.6 V max | 1.423 | 1.555 | 1.430 | met |
 | VOUT at the loop / supply-rejection benches' operating points | 1.16 to 1.24 V | 1.2000 / 1.2000 | 1.2000 / 1.2000 | 1.2005 / 1.2000 | met |
-| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0007 | 0 / 0.0002 | 0 / 0.005 | met |
+| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0001 | 0 / 0.0001 | 0 / 0.0001 | met |
 | Bias currents ibias_n / ibias_p | 0.5 to 2 uA | 1.00 / 0.99 | 1.08 / 1.05 | 0.84 / 0.85 | met |
 | Least folding-branch current at 1 mA | 1 uA min | 2.34 | 2.52 | 1.93 | met |
 | Boost slow-path current when settled, 30 mismatch samples | 1 uA max | under 0.001 | under 0.001 | 0.0011 | met |
 
-The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) on a clean clone took 203 s on 8 cores and ended SIGNOFF OPEN.
+The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) on a clean clone took 252 s on 8 cores and ended SIGNOFF OPEN; the ripple and ready-fall row above comes from that run, the rest from the whole run before it, with the same circuit.
 
 ## Using it
 
