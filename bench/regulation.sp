@@ -19,7 +19,7 @@ XDUT vin vout vref pd 0 lomita_rail
 
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(vin) @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids] @n.xdut.xcore.xboost.xnls.nsg13_hv_nmos[ids] @n.xdut.xcore.xboost.xnhs.nsg13_hv_nmos[ids]
+save v(vout) v(vin) @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids] @n.xdut.xboost.xnls.nsg13_hv_nmos[ids] @n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]
 tran 50n 270u 0 200n
 meas tran v18_light find v(vout) at=99u
 meas tran v18_full find v(vout) at=129u
@@ -51,7 +51,7 @@ let fold_min_ua = fold_min * 1e6
 echo "fold_min_ua = $&fold_min_ua"
 * boost slow-path current at the six settled points
 * The fb-high switch feeds a x6 mirror into gate, so its share counts six times.
-let slow_path = max(abs(@n.xdut.xcore.xboost.xnls.nsg13_hv_nmos[ids]), 6 * abs(@n.xdut.xcore.xboost.xnhs.nsg13_hv_nmos[ids]))
+let slow_path = max(abs(@n.xdut.xboost.xnls.nsg13_hv_nmos[ids]), 6 * abs(@n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]))
 meas tran slow_18_light find slow_path at=99u
 meas tran slow_18_full find slow_path at=129u
 meas tran slow_21_full find slow_path at=169u

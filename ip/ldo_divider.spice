@@ -17,10 +17,7 @@ XRL4 lower_3 vss vss rhigh w=2u l=43u b=0
 
 * feed-forward capacitor across the upper half
 * 26u x 26u cmim, 1 pF: cancels the pole of the OTA input capacitance on 60 kOhm
-XCFF sense fb cap_cmim w=26u l=26u
-
-* wire load
-* fb runs about 100 um to the OTA input
-XCWFB fb vss cparasitic c=10f
+* Top plate on fb: the bottom plate's substrate capacitance then sits on sense, driven by vout.
+XCFF fb sense cap_cmim w=26u l=26u
 
 .ends ldo_divider

@@ -2,6 +2,7 @@
 
 .include ldo_bias.spice
 .include ldo_core.spice
+.include ldo_boost.spice
 .include ldo_cout.spice
 
 .subckt lomita_rail vin vout vref pd vss
@@ -10,7 +11,10 @@
 XBIAS vin pd ibias_n ibias_p ready vss ldo_bias
 
 * regulator core, sensed at vout
-XCORE vin vout vout vref ibias_n ibias_p ready vss ldo_core
+XCORE vin vout vout vref gate fb ibias_n ibias_p ibias_b ready vss ldo_core
+
+* transient boost on the pass gate
+XBOOST vin vout fb vref gate ibias_b vss ldo_boost
 
 * output capacitor array
 XCOUT vout vss ldo_cout
@@ -20,5 +24,9 @@ XCOUT vout vss ldo_cout
 XCWBN ibias_n vss cparasitic c=20f
 XCWBP ibias_p vss cparasitic c=20f
 XCWRDY ready vss cparasitic c=20f
+* boost lines: 100 um each from the core's edge to the boost
+XCWGATE gate vss cparasitic c=20f
+XCWFB fb vss cparasitic c=10f
+XCWBB ibias_b vss cparasitic c=10f
 
 .ends lomita_rail
