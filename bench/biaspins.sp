@@ -9,11 +9,15 @@ Vpd pd 0 PWL(0 0 40u 0 40.001u {vlogic})
 
 XDUT vin pd ibias_n ibias_p ready 0 ldo_bias
 
-* loads as in ldo_ota
+* loads: the OTA's own bias diodes, with the lines to the core and inside it
 Vprobe_n ibias_n load_n 0
-XLN load_n load_n 0 0 sg13_hv_nmos w=2u l=2u
+XLN load_n load_n 0 0 sg13_hv_nmos w=4u l=8u ng=1
 Vprobe_p load_p ibias_p 0
-XLP load_p load_p vin vin sg13_hv_pmos w=2u l=2u
+XLP load_p load_p vin vin sg13_hv_pmos w=32u l=2u ng=4
+XCLN ibias_n 0 cparasitic c=20f
+XCLP ibias_p 0 cparasitic c=20f
+XCON load_n 0 cparasitic c=5f
+XCOP load_p 0 cparasitic c=5f
 
 * gear: trapezoidal integration rings on the probe currents
 .options method=gear

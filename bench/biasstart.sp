@@ -12,11 +12,15 @@ Vpd pd 0 0
 
 XDUT vin pd ibias_n ibias_p ready 0 ldo_bias
 
-* loads as in ldo_ota
+* loads: the OTA's own bias diodes, with the lines to the core and inside it
 Vprobe_n ibias_n load_n 0
-XLN load_n load_n 0 0 sg13_hv_nmos w=2u l=2u
+XLN load_n load_n 0 0 sg13_hv_nmos w=4u l=8u ng=1
 Vprobe_p load_p ibias_p 0
-XLP load_p load_p vin vin sg13_hv_pmos w=2u l=2u
+XLP load_p load_p vin vin sg13_hv_pmos w=32u l=2u ng=4
+XCLN ibias_n 0 cparasitic c=20f
+XCLP ibias_p 0 cparasitic c=20f
+XCON load_n 0 cparasitic c=5f
+XCOP load_p 0 cparasitic c=5f
 
 * start-up and mirror currents
 * Read from the devices themselves; ldo_bias stays a schematic cell, so its device names hold.
@@ -48,10 +52,11 @@ meas tran i_p avg i(vprobe_p) from=$&t_from to=$&t_end
 meas tran i_vin avg i(vsup) from=$&t_from to=$&t_end
 let half = vdd_cs/2
 meas tran t_ready when v(ready)=$&half rise=1
+* The share is printed only for a mirror that conducts: a dead one would read any share.
 if i_ref < 1e29
   let iref_ua = i_ref*1e6
   echo "iref_ua = $&iref_ua"
-  if i_start < 1e29
+  if i_start < 1e29 & i_ref >= 0.5u
     let startup_pct = 100*abs(i_start)/i_ref
     echo "startup_pct = $&startup_pct"
   end

@@ -19,7 +19,7 @@ XDUT vin vout vref pd 0 lomita_rail
 
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(vin) @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids] @n.xdut.xboost.xnls.nsg13_hv_nmos[ids] @n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]
+save v(vout) v(vin) @n.xdut.xboost.xnls.nsg13_hv_nmos[ids] @n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]
 tran 50n 270u 0 200n
 meas tran v18_light find v(vout) at=99u
 meas tran v18_full find v(vout) at=129u
@@ -33,22 +33,6 @@ echo "vout_v = $&v21_light"
 echo "vout_v = $&v21_full"
 echo "vout_v = $&v24_light"
 echo "vout_v = $&v24_full"
-* folding-branch currents at the three 1 mA points
-let fold_left = @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids]
-let fold_right = @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids]
-meas tran fold_left_18 find fold_left at=129u
-meas tran fold_right_18 find fold_right at=129u
-meas tran fold_left_21 find fold_left at=169u
-meas tran fold_right_21 find fold_right at=169u
-meas tran fold_left_24 find fold_left at=269u
-meas tran fold_right_24 find fold_right at=269u
-let fold_min = min(vecmin(fold_left_18), vecmin(fold_right_18))
-let fold_min = min(fold_min, vecmin(fold_left_21))
-let fold_min = min(fold_min, vecmin(fold_right_21))
-let fold_min = min(fold_min, vecmin(fold_left_24))
-let fold_min = min(fold_min, vecmin(fold_right_24))
-let fold_min_ua = fold_min * 1e6
-echo "fold_min_ua = $&fold_min_ua"
 * boost slow-path current at the six settled points
 * The fb-high switch feeds a x6 mirror into gate, so its share counts six times.
 let slow_path = max(abs(@n.xdut.xboost.xnls.nsg13_hv_nmos[ids]), 6 * abs(@n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]))

@@ -5,12 +5,12 @@
 * bias inputs
 * 4u/8u: 1 uA in strong inversion, unit of the NMOS sinks
 XMBN ibias_n ibias_n vss vss sg13_hv_nmos w=4u l=8u ng=1
-* two units of 4u/2u: 1 uA, Vov 0.14 V, unit of the PMOS sources
-XMBP ibias_p ibias_p vin vin sg13_hv_pmos w=8u l=2u ng=2
+* two units of 16u/2u: 1 uA in weak inversion, Vdsat low for the limiter reference at 1.8 V
+XMBP ibias_p ibias_p vin vin sg13_hv_pmos w=32u l=2u ng=4
 
 * fixed tail
-* five units: 2.5 uA, Vov 0.14 V leaves the pair 0.3 V at ss_cold
-XMTF tail ibias_p vin vin sg13_hv_pmos w=20u l=2u ng=5
+* five units: 2.5 uA
+XMTF tail ibias_p vin vin sg13_hv_pmos w=80u l=2u ng=10
 
 * adaptive tail
 * two units of adapt_p: 5 x I_replica; 160 um^2 of gate in place of 800 so that adapt_p follows a release
@@ -44,29 +44,21 @@ XMSAR fold_right replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
 XMCNL mirror_gate casc_n fold_left vss sg13_hv_nmos w=10u l=1u ng=1
 XMCNR out casc_n fold_right vss sg13_hv_nmos w=10u l=1u ng=1
 
-* PMOS low-voltage cascode mirror
-* cascodes W/L 20: weak inversion, Vdsat near 0.1 V
-XMCPL mirror_gate casc_p load_left vin sg13_hv_pmos w=20u l=1u ng=1
-XMCPR out casc_p load_right vin sg13_hv_pmos w=20u l=1u ng=1
-* loads 60u/3u: 180 um^2 for 0.35 mV sigma, moderate inversion at 2.75 uA
-XMLL load_left mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
-XMLR load_right mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
+* PMOS mirror load
+* A plain mirror: the gate rests 0.32 V under VIN with no load at ff_hot, no room for a cascode.
+* 60u/3u: 180 um^2 for 0.35 mV sigma, Vdsat near 0.15 V at 2.75 uA
+XMLL mirror_gate mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
+XMLR out mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
 
 * NMOS cascode bias
 * one unit: 0.5 uA
-XMGNS casc_n ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
+XMGNS casc_n ibias_p vin vin sg13_hv_pmos w=16u l=2u ng=2
 * W/L 1/25: Vgs 0.3 V above the cascode's, sets the folding nodes near 0.35 V
 XMGN casc_n casc_n vss vss sg13_hv_nmos w=1u l=25u ng=1
 
-* PMOS cascode bias
-* W/L 1/2.2: Vsg 0.13 V above the cascode's, sets the loads' Vsd near 0.13 V
-XMGP casc_p casc_p vin vin sg13_hv_pmos w=1u l=2.2u ng=1
-* half unit: 0.5 uA
-XMGPS casc_p ibias_n vss vss sg13_hv_nmos w=2u l=8u ng=1
-
 * boost bias output
 * one unit: 0.5 uA out of ibias_b
-XMBB ibias_b ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
+XMBB ibias_b ibias_p vin vin sg13_hv_pmos w=16u l=2u ng=2
 
 * power-down hold
 * 2u/0.5u: outdrives the 3 uA of the folding branch by far, pulls out to vin
@@ -77,7 +69,7 @@ XMRDY out ready vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 * couples that onto vout, which nothing holds at 0 V. The clamp holds it there.
 * one unit: 0.5 uA from ibias_p, the first bias line up after pd (ibias_n at tt and ibias_b
 * at ss_cold are still rising when the gate falls)
-XMCRS clamp_ref ibias_p vin vin sg13_hv_pmos w=4u l=2u ng=1
+XMCRS clamp_ref ibias_p vin vin sg13_hv_pmos w=16u l=2u ng=2
 * 1u/2u diode: small gate, within 5% of its level before the gate starts to fall at every corner
 XMCRD clamp_ref clamp_ref vss vss sg13_hv_nmos w=1u l=2u ng=1
 * follower from vin, six fingers of 4u/2u: 24 x the diode, 12 uA into vout at VOUT 0 and more
@@ -88,19 +80,21 @@ XMCL vin clamp_ref vout vss sg13_hv_nmos w=24u l=2u ng=6
 * replica drain held at vout
 * diode from vout, n-well on vout: gate one Vsg below vout
 XMRD replica_gate replica_gate vout vout sg13_hv_pmos w=2u l=1u ng=1
-* half unit: 0.5 uA through the diode
-XMRDS replica_gate ibias_n vss vss sg13_hv_nmos w=2u l=8u ng=1
-* cascode 8 x the diode, n-well on replica: replica equals vout at 4 uA
+* 1:8 copy of the replica diode: the diode runs at the cascode's current density
+XMRDS replica_gate replica_n vss vss sg13_hv_nmos w=5u l=4u ng=1
+* 0.3u/60u, 1:100 of the ibias_n unit: 10 nA keeps the diode on when the replica is starved
+XMRDF replica_gate ibias_n vss vss sg13_hv_nmos w=0.3u l=60u ng=1
+* cascode 8 x the diode, n-well on replica: same Vsg as the diode at every load
 XMRC replica_sense replica_gate replica replica sg13_hv_pmos w=16u l=1u ng=1
 
 * replica current limiter
-* in triode below the clamp; limits I_replica to 5.5 uA, tail to 30 uA
-XMLIM replica_sense limit_gate replica_n vss sg13_hv_nmos w=40u l=1u ng=4
+* in triode below the clamp; limits I_replica to 5.5 uA, tail to 30 uA; W/L 80 lowers limit_gate
+XMLIM replica_sense limit_gate replica_n vss sg13_hv_nmos w=80u l=1u ng=8
 * replica diode 40u/4u, W/L 10: moderate inversion at 4 uA
 XMRN replica_n replica_n vss vss sg13_hv_nmos w=40u l=4u ng=4
 * limiter reference: 1 uA in 1/5.5 copies of the limiter and the replica diode
-XMLS limit_gate ibias_p vin vin sg13_hv_pmos w=8u l=2u ng=2
-XMLT limit_gate limit_gate limit_mid vss sg13_hv_nmos w=7.2u l=1u ng=1
+XMLS limit_gate ibias_p vin vin sg13_hv_pmos w=32u l=2u ng=4
+XMLT limit_gate limit_gate limit_mid vss sg13_hv_nmos w=14.5u l=1u ng=2
 XMLB limit_mid limit_mid vss vss sg13_hv_nmos w=7.2u l=4u ng=1
 
 * wire loads
@@ -111,9 +105,8 @@ XCWFR fold_right vss cparasitic c=5f
 XCWMG mirror_gate vss cparasitic c=4f
 * tail: 100 um strap along the pair
 XCWTL tail vss cparasitic c=10f
-* cascode bias lines: 60 um each
+* cascode bias line: 60 um
 XCWCN casc_n vss cparasitic c=6f
-XCWCP casc_p vss cparasitic c=6f
 * bias inputs: 50 um each inside the block
 XCWBN ibias_n vss cparasitic c=5f
 XCWBP ibias_p vss cparasitic c=5f
