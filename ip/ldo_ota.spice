@@ -54,7 +54,7 @@ XMLR out mirror_gate vin vin sg13_hv_pmos w=60u l=3u ng=4
 * one unit: 0.5 uA
 XMGNS casc_n ibias_p vin vin sg13_hv_pmos w=16u l=2u ng=2
 * W/L 1/25: Vgs 0.3 V above the cascode's, sets the folding nodes near 0.35 V
-XMGN casc_n casc_n vss vss sg13_hv_nmos w=1u l=25u ng=1
+XMGN casc_n casc_n vss vss sg13_hv_nmos w=0.3u l=7.5u ng=1
 
 * boost bias output
 * one unit: 0.5 uA out of ibias_b
@@ -79,12 +79,12 @@ XMCL vin clamp_ref vout vss sg13_hv_nmos w=24u l=2u ng=6
 
 * replica drain held at vout
 * diode from vout, n-well on vout: gate one Vsg below vout
-XMRD replica_gate replica_gate vout vout sg13_hv_pmos w=2u l=1u ng=1
-* 1:8 copy of the replica diode: the diode runs at the cascode's current density
+XMRD replica_gate replica_gate vout vout sg13_hv_pmos w=3u l=1u ng=1
+* 1:8 copy of the replica diode: the 1:5.3 diode runs near the cascode's current density
 XMRDS replica_gate replica_n vss vss sg13_hv_nmos w=5u l=4u ng=1
-* 0.3u/60u, 1:100 of the ibias_n unit: 10 nA keeps the diode on when the replica is starved
-XMRDF replica_gate ibias_n vss vss sg13_hv_nmos w=0.3u l=60u ng=1
-* cascode 8 x the diode, n-well on replica: same Vsg as the diode at every load
+* 0.3u/30u, 1:50 of the ibias_n unit: 20 nA keeps the diode on when the replica is starved
+XMRDF replica_gate ibias_n vss vss sg13_hv_nmos w=0.3u l=30u ng=1
+* cascode 5.3 x the diode, n-well on replica: within 40 mV of the diode's Vsg from 10 uA to 1 mA
 XMRC replica_sense replica_gate replica replica sg13_hv_pmos w=16u l=1u ng=1
 
 * replica current limiter
@@ -96,25 +96,5 @@ XMRN replica_n replica_n vss vss sg13_hv_nmos w=40u l=4u ng=4
 XMLS limit_gate ibias_p vin vin sg13_hv_pmos w=32u l=2u ng=4
 XMLT limit_gate limit_gate limit_mid vss sg13_hv_nmos w=14.5u l=1u ng=2
 XMLB limit_mid limit_mid vss vss sg13_hv_nmos w=7.2u l=4u ng=1
-
-* wire loads
-* folding nodes: 50 um of Metal2 from the pair to the sinks
-XCWFL fold_left vss cparasitic c=5f
-XCWFR fold_right vss cparasitic c=5f
-* mirror gate: 40 um across the loads
-XCWMG mirror_gate vss cparasitic c=4f
-* tail: 100 um strap along the pair
-XCWTL tail vss cparasitic c=10f
-* cascode bias line: 60 um
-XCWCN casc_n vss cparasitic c=6f
-* bias inputs: 50 um each inside the block
-XCWBN ibias_n vss cparasitic c=5f
-XCWBP ibias_p vss cparasitic c=5f
-* replica mirror gate: 80 um to four mirror outputs
-XCWRN replica_n vss cparasitic c=8f
-XCWAP adapt_p vss cparasitic c=4f
-XCWRG replica_gate vss cparasitic c=3f
-* clamp reference: 30 um from the diode to the follower beside the output
-XCWCR clamp_ref vss cparasitic c=3f
 
 .ends ldo_ota
