@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test signoff sim netlists crossings clean
+.PHONY: all run test signoff sim netlists layout rules layout-png crossings clean
 
 all: test
 
@@ -29,9 +29,21 @@ test: $(PYTHON)
 netlists:
 	python3 ip/ldo_cout.py
 
-# Whole sign-off run
-signoff:
-	signoff run $(CONFIG)
+# Draw the core: build/gds/ldo_core.gds
+layout:
+	python3 layout/ldo_core.py
+
+# The project's own check of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	python3 scripts/check_rules.py build/gds/ldo_core.gds --cell ldo_core
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	python3 scripts/plot_layout.py build/gds/ldo_core.gds --cell ldo_core -o doc/ldo_core_layout.png
+
+# Whole sign-off run of every configuration
+signoff: layout
+	for config in signoff/ldo_core.toml signoff/lomita_rail.toml signoff/lomita_rail_op.toml; do signoff run $$config || exit 1; done
 
 # One bench at one corner: make sim BENCH=loop CORNER=tt
 BENCH ?= function

@@ -13,13 +13,11 @@ XMBP ibias_p ibias_p vin vin sg13_hv_pmos w=32u l=2u ng=4
 XMTF tail ibias_p vin vin sg13_hv_pmos w=80u l=2u ng=10
 
 * adaptive tail
-* two units of adapt_p: 5 x I_replica; 160 um^2 of gate in place of 800 so that adapt_p follows a release
-* With ten units on a diode fed 0.5 x I_replica the tail stayed near 20 uA for 1 us after a 1 mA release,
-* above the folding sinks, and the folding nodes rose to the tail: the OTA lost its gain (Design failures, Release recovery and burst release peak).
+* two units of adapt_p: 5 x I_replica on 160 um^2 of gate, so that adapt_p follows a release
 * W/L 10: Vdsat near 0.35 V at 30 uA, inside the 0.7 V the tail leaves at VIN 1.8 V
-* L 4u in the whole adaptive path: at L 2u the Vds spread cut the folding branches to 1.8 uA at 1 mA
+* L 4u in the whole adaptive path: equal Vds spread in tail and sinks holds the folding branches
 XMTA tail adapt_p vin vin sg13_hv_pmos w=40u l=4u ng=2
-* one unit diode, fed with 2.5 x I_replica: five times the former current, 240 um^2 of gate on adapt_p in place of 880
+* one unit diode, fed with 2.5 x I_replica: 240 um^2 of gate on adapt_p in all
 XMAD adapt_p adapt_p vin vin sg13_hv_pmos w=20u l=4u ng=1
 * 2.5 x the replica diode, a copy of the adaptive folding sinks
 XMAF adapt_p replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10

@@ -6,7 +6,7 @@ out=build/crossings
 mkdir -p "$out"
 
 # Run each block's shortest benches at every crossing, two at a time
-corners="ff_hot_low_vin ss_cold_high_vin ss_cold_fast_passives ff_hot_slow_passives"
+corners="ff_hot_low_vin ss_cold_high_vin ss_cold_fast_passives ff_hot_slow_passives sf_cold_high_vin fs_cold_high_vin sf_hot_low_vin fs_hot_low_vin"
 benches="biasstart biasrelease function loop psrr loadstep burst powerup brownout"
 for corner in $corners; do
   for bench in $benches; do
