@@ -208,3 +208,39 @@ over: at the crossing ff, 2.4 V, 105 C with slow passives ``ready`` falls
 only at VIN 1.150 V, 0.4 us after VIN reaches the bottom of the dip
 (``brownout`` at that crossing, rerun by hand with ``ready`` probed; VOUT
 peak 1.273 V there), so that crossing has no margin on the dip level.
+
+OTA loads at the edge of saturation
+-----------------------------------
+The OTA's PMOS loads sat under a low-voltage cascode mirror whose bias held
+their Vsd near 0.13 V, while their Vdsat is about 0.15 V: the new
+``headroom`` bench (slow load sweep from 0 to 1 mA) read 15 mV over Vdsat at
+tt. With no load at ff_hot the gate rests only 0.32 V under VIN, which leaves
+no room for a load and a cascode with 50 mV each. The output side is now a
+plain mirror (XMLL diode, XMLR output), which keeps 175 mV or more over Vdsat
+at every corner. The OTA's output resistance falls to that of one PMOS, and
+the DC loop gain at 10 uA reads 91 dB at ff_hot (``loop``); the phase margin
+at 10 uA is unchanged (58.0, 60.0 and 59.0 deg at tt, ss_cold and ff_hot).
+
+Limiter reference without headroom at 1.8 V
+-------------------------------------------
+The replica limiter's reference source XMLS feeds a stack of two NMOS
+diodes, about 1.67 V at ss_cold, so at VIN 1.8 V it kept 12 mV over Vdsat
+(``headroom`` at ss_cold). The PMOS bias units of the OTA are now four times
+as wide at the same length (16u/2u for 0.5 uA), in weak inversion, and the
+limiter and its copy in the stack are twice as wide, which lowers the stack.
+XMLS now keeps 64 mV at ss_cold.
+
+Replica drain held by a diode that could starve
+-----------------------------------------------
+The PMOS diode that sets the gate of the replica's holding cascode ran on a
+fixed 0.5 uA, fifty times the cascode's current density at 10 uA, so the
+replica's drain sat 207 mV below vout at tt (``headroom``). Feeding the
+diode a 1:8 copy of the replica current alone, at the cascode's density,
+gave a second stable state at ss_cold and 10 uA: the cascode's gate stayed
+near vout, the cascode passed 4 nA of the replica's 62 nA, the replica's
+drain rose to VIN (598 mV from vout) and the copy carried 19 pA. A 20 nA
+sink from ibias_n (XMRDF) beside the copy now keeps the diode on, and the
+diode is 1:5.3 of the cascode so that the trickle costs little at light
+load: the drain sits 20 to 38 mV from vout at 10 uA and 1 mA over the three
+corners and VIN 1.8 to 2.4 V (``headroom`` in the operating-point
+configuration).
