@@ -16,11 +16,11 @@ XMTF tail ibias_p vin vin sg13_hv_pmos w=80u l=2u ng=10
 * two units of adapt_p: 5 x I_replica on 160 um^2 of gate, so that adapt_p follows a release
 * W/L 10: Vdsat near 0.35 V at 30 uA, inside the 0.7 V the tail leaves at VIN 1.8 V
 * L 4u in the whole adaptive path: equal Vds spread in tail and sinks holds the folding branches
-XMTA tail adapt_p vin vin sg13_hv_pmos w=40u l=4u ng=2
+XMTA tail adapt_p vin vin sg13_hv_pmos w=40u l=4u ng=4
 * one unit diode, fed with 2.5 x I_replica: 240 um^2 of gate on adapt_p in all
-XMAD adapt_p adapt_p vin vin sg13_hv_pmos w=20u l=4u ng=1
+XMAD adapt_p adapt_p vin vin sg13_hv_pmos w=20u l=4u ng=2
 * 2.5 x the replica diode, a copy of the adaptive folding sinks
-XMAF adapt_p replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
+XMAF adapt_p replica_n vss vss sg13_hv_nmos w=100u l=4u ng=5
 
 * input pair, n-well on tail
 * W/L 350: gm 35 uS at the 2.5 uA tail, 202 uS at ff_hot with the 24 uA tail
@@ -29,13 +29,13 @@ XM2 fold_right inn tail tail sg13_hv_pmos w=350u l=1u ng=14
 
 * fixed folding sinks
 * four units: 4 uA, Vov 0.21 V, 128 um^2 for 0.6 mV sigma
-XMSFL fold_left ibias_n vss vss sg13_hv_nmos w=16u l=8u ng=4
-XMSFR fold_right ibias_n vss vss sg13_hv_nmos w=16u l=8u ng=4
+XMSFL fold_left ibias_n vss vss sg13_hv_nmos w=16u l=8u ng=2
+XMSFR fold_right ibias_n vss vss sg13_hv_nmos w=16u l=8u ng=2
 
 * adaptive folding sinks
 * 2.5 x the replica diode: half the adaptive tail increment into each side
-XMSAL fold_left replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
-XMSAR fold_right replica_n vss vss sg13_hv_nmos w=100u l=4u ng=10
+XMSAL fold_left replica_n vss vss sg13_hv_nmos w=100u l=4u ng=5
+XMSAR fold_right replica_n vss vss sg13_hv_nmos w=100u l=4u ng=5
 
 * NMOS cascodes
 * W/L 10: weak inversion at 2.75 uA, Vdsat near 0.1 V for the low out swing
@@ -89,7 +89,7 @@ XMRC replica_sense replica_gate replica replica sg13_hv_pmos w=16u l=1u ng=1
 * in triode below the clamp; limits I_replica to 5.5 uA, tail to 30 uA; W/L 80 lowers limit_gate
 XMLIM replica_sense limit_gate replica_n vss sg13_hv_nmos w=80u l=1u ng=8
 * replica diode 40u/4u, W/L 10: moderate inversion at 4 uA
-XMRN replica_n replica_n vss vss sg13_hv_nmos w=40u l=4u ng=4
+XMRN replica_n replica_n vss vss sg13_hv_nmos w=40u l=4u ng=2
 * limiter reference: 1 uA in 1/5.5 copies of the limiter and the replica diode
 XMLS limit_gate ibias_p vin vin sg13_hv_pmos w=32u l=2u ng=4
 XMLT limit_gate limit_gate limit_mid vss sg13_hv_nmos w=14.5u l=1u ng=2
