@@ -30,12 +30,10 @@ VINJECT inject 0 dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control
-* Where the DC iteration, gmin and source stepping fail (at light load), the
-* operating point comes from a transient of 300 us, starting with 10 ns steps.
-* ngspice's default fallback (10 us) left that point unsettled; a 100 ns first
-* step stopped with 'timestep too small' at ss, 1.8 V, -40 C, 1 mA, with rppd
-* and cmim at their low-value corner.
-optran 1 1 1 10n 300u 0
+* The operating point comes from a transient of 150 us in steps of 50 ns at most.
+* The DC iteration, gmin and source stepping fail on the bias loop, so they are
+* skipped; with the extracted core they took most of the run.
+optran 0 0 0 50n 150u 0
 op
 let vout_op = v(vout)
 echo "vout_op_v = $&vout_op"
