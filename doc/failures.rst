@@ -244,3 +244,15 @@ diode is 1:5.3 of the cascode so that the trickle costs little at light
 load: the drain sits 20 to 38 mV from vout at 10 uA and 1 mA over the three
 corners and VIN 1.8 to 2.4 V (``headroom`` in the operating-point
 configuration).
+
+Loop bench slow on the extracted core
+-------------------------------------
+With the extracted core in place, one ``loop`` run at 10 uA and tt took more
+than 15 minutes. ngspice spent most of it in the DC iteration, gmin stepping
+and source stepping (7,700 iterations on the larger matrix), which fail on
+the bias loop as they did on the schematic, and then ran the 300 us
+transient that gives the operating point in 10 ns steps. The ``loop`` and
+``psrr`` benches now skip the three DC attempts and take the operating point
+from a 150 us transient in steps of 50 ns at most (``optran 0 0 0 50n 150u
+0``): a run of both loads takes 51 s at tt, and VOUT at the operating point
+reads 1.2002 V at tt and ss_cold and 1.2009 V at ff_hot (10 uA).
