@@ -21,7 +21,7 @@ def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false")
     slot = view.load_layout(args.gds, True)
     layout = view.cellview(slot).layout()
     if not layout.has_cell(args.cell):
