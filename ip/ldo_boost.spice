@@ -5,24 +5,39 @@
 * bias
 * two fingers of 1u/4u: 0.5 uA in, 0.25 uA per finger is the unit of every NMOS copy
 XNBIAS ibias_b ibias_b vss vss sg13_hv_nmos w=2u l=4u ng=2
-* 20u x 20u cmim, 0.6 pF: droop kick on ibias_b 13 mV, 36 mV without it
+* 20u x 20u cmim, 0.6 pF: holds ibias_b when the sinks' drains jump
 XCBN ibias_b vss cap_cmim w=20u l=20u
 * one unit: 0.25 uA into the PMOS diode
 XNBP bias_p ibias_b vss vss sg13_hv_nmos w=1u l=4u ng=1
-* 2u/4u at 0.25 uA: unit of every PMOS source, also the gate bias of the rise common gate
+* 2u/4u at 0.25 uA: unit of every PMOS source
 XPBIAS bias_p bias_p vin vin sg13_hv_pmos w=2u l=4u ng=1
-* 10u x 10u cmim, 0.15 pF: holds bias_p to vin when the rise source node jumps
-* Kept small because 0.25 uA must slew it on a 10 us VIN ramp; 0.6 pF held the slow path off until 9.6 us.
-XCBP vin bias_p cap_cmim w=10u l=10u
+* 10u x 10u cmim, 0.15 pF: holds bias_p to vin when the rise source node jumps; small, so that 0.25 uA slews it on a 10 us VIN ramp
+XCBP bias_p vin cap_cmim w=10u l=10u
+
+* common-gate bias, NMOS side
+* one PMOS unit: 0.25 uA into the long diode
+XPCN cg_n bias_p vin vin sg13_hv_pmos w=2u l=4u ng=1
+* 1u/16u diode: Vgs 0.25 V above the unit's, so the common gates' sources sit 0.1 V clear of their sinks' Vdsat
+XNCN cg_n cg_n vss vss sg13_hv_nmos w=1u l=16u ng=1
+* 20u x 20u cmim, 0.6 pF: AC ground of the common gates; 0.25 uA ramps it over 2 us once bias_p is up, so the droop path wakes after its dead zone
+XCCN cg_n vss cap_cmim w=20u l=20u
+
+* common-gate bias, PMOS side
+* one NMOS unit: 0.25 uA out of the long diode
+XNCP cg_p ibias_b vss vss sg13_hv_nmos w=1u l=4u ng=1
+* 2u/16u diode: Vsg 0.25 V above the unit's, so the rise source sits 0.15 V clear of its source's Vdsat
+XPCP cg_p cg_p vin vin sg13_hv_pmos w=2u l=16u ng=1
+* 14u x 14u cmim, 0.3 pF: AC ground of the rise common gate
+XCCP cg_p vin cap_cmim w=14u l=14u
 
 * droop path
 * 26u x 26u cmim, 1.0 pF: droop coupling; 24 x 1 pF acts as 24 pF of one-way Miller
-XC1 vout droop_source cap_cmim w=26u l=26u
+XC1 droop_source vout cap_cmim w=26u l=26u
 * two units: 0.5 uA bias of the common gate
 XNDS droop_source ibias_b vss vss sg13_hv_nmos w=2u l=4u ng=2
-* 10u/0.5u: weak inversion at 0.5 uA, source rests 0.14 V above vss; short for a small drain
-XNCG droop_drain ibias_b droop_source vss sg13_hv_nmos w=10u l=0.5u ng=1
-* three units, 0.75 uA: dead zone, only the common gate current above 1.5 x its bias flows on
+* 10u/0.5u: weak inversion at 0.5 uA; short for a small drain
+XNCG droop_drain cg_n droop_source vss sg13_hv_nmos w=10u l=0.5u ng=1
+* three units, 0.75 uA: dead zone, only common-gate current above 1.5 x its bias flows on
 * In the dead zone this source sits in triode and carries just the 0.5 uA bias.
 XPDT droop_drain bias_p vin vin sg13_hv_pmos w=6u l=4u ng=3
 * 1u/0.5u diode: small gate keeps the droop_drain swing fast
@@ -34,13 +49,28 @@ XND1 sink_mirror sink_mirror vss vss sg13_hv_nmos w=2u l=0.5u ng=2
 * twelve fingers: x6, 80 uA peak from gate with Vgs near 0.8 V
 XND2 gate sink_mirror vss vss sg13_hv_nmos w=12u l=0.5u ng=12
 
+* line path: a falling VIN pulls the gate down with it
+* 26u x 26u cmim, 1.0 pF: VIN falling at 0.6 V/us gives 0.6 uA, over the 0.25 uA dead zone
+XCL line_source vin cap_cmim w=26u l=26u
+* one unit: 0.25 uA bias of the common gate
+XNLB line_source ibias_b vss vss sg13_hv_nmos w=1u l=4u ng=1
+* 10u/0.5u: weak inversion at 0.25 uA, on the droop path's gate bias
+XNLG line_drain cg_n line_source vss sg13_hv_nmos w=10u l=0.5u ng=1
+* two units, 0.5 uA: dead zone, only common-gate current above 2 x its bias flows on
+* In the dead zone this source sits in triode and carries just the 0.25 uA bias.
+XPLZ line_drain bias_p vin vin sg13_hv_pmos w=4u l=4u ng=2
+* 1u/0.5u diode, its own: the droop_drain node keeps its small capacitance
+XPLD line_drain line_drain vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+* four fingers: x4 into the droop path's sink diode, then x6 from gate
+XPLM sink_mirror line_drain vin vin sg13_hv_pmos w=4u l=0.5u ng=4
+
 * rise path
 * 32u x 32u cmim, 1.5 pF: release needs more charge than droop (1 mA to 10 uA at ff_hot)
-XC2 vout rise_source cap_cmim w=32u l=32u
+XC2 rise_source vout cap_cmim w=32u l=32u
 * two units: 0.5 uA bias of the common gate
 XPRS rise_source bias_p vin vin sg13_hv_pmos w=4u l=4u ng=2
-* 10u/0.5u: weak inversion at 0.5 uA, source rests 0.2 V below vin
-XPCG rise_drain bias_p rise_source vin sg13_hv_pmos w=10u l=0.5u ng=1
+* 10u/0.5u: weak inversion at 0.5 uA
+XPCG rise_drain cg_p rise_source vin sg13_hv_pmos w=10u l=0.5u ng=1
 * three units, 0.75 uA: dead zone, mirror image of the droop path
 XNRT rise_drain ibias_b vss vss sg13_hv_nmos w=3u l=4u ng=3
 * 1u/0.5u diode
@@ -64,6 +94,8 @@ XNVO vout vout_mirror vss vss sg13_hv_nmos w=16u l=0.5u ng=16
 XPREP clamp gate vin vin sg13_hv_pmos w=5u l=0.5u ng=2
 * 1u/12u: 83 nA, 10 uA / 120; clamp falls once the replica carries less
 XNCR clamp ibias_b vss vss sg13_hv_nmos w=1u l=12u ng=1
+* 1u/10u: 1:40 of the output sink diode, 40 nA per uA of sourcing; raises the clamp's threshold while the boost sources, so sourcing tapers off before the gate passes the 10 uA level
+XNCV clamp vout_mirror vss vss sg13_hv_nmos w=1u l=10u ng=1
 * 4u/0.5u: shorts source_mirror to vin, stops rise and slow-high sourcing
 XPSH source_mirror clamp vin vin sg13_hv_pmos w=4u l=0.5u ng=2
 
@@ -79,8 +111,17 @@ XNL3 low_ref low_ref vss vss sg13_hv_nmos w=4u l=12u ng=4
 XNL4 low_decision low_ref vss vss sg13_hv_nmos w=6u l=12u ng=6
 * 2u/0.5u switch, driven rail to rail by low_decision
 XNLS gate low_decision low_switch vss sg13_hv_nmos w=2u l=0.5u ng=1
-* forty units: 10 uA from gate
-XNLC low_switch ibias_b vss vss sg13_hv_nmos w=40u l=4u ng=40
+* forty units on the soft-start diode: 10 uA from gate
+XNLC low_switch soft_n vss vss sg13_hv_nmos w=40u l=4u ng=40
+
+* soft start of the fb-low sink
+* half unit: 0.125 uA into the soft-start diode and its capacitor
+XPSS soft_n bias_p vin vin sg13_hv_pmos w=2u l=8u ng=1
+* 1u/8u diode, half unit at the unit's current density: reference of the fb-low sink
+XNSS soft_n soft_n vss vss sg13_hv_nmos w=1u l=8u ng=1
+* 15u x 15u cmim, 0.34 pF, with the sink's 160 um^2 of gate: 0.125 uA takes about 3 us to reach Vgs, so
+* the sink stays off while VOUT first rises after a release of pd and fb trails it
+XCSS soft_n vss cap_cmim w=15u l=15u
 
 * slow path, fb high
 * three units: 0.75 uA tail
@@ -101,16 +142,22 @@ XNHC high_switch ibias_b vss vss sg13_hv_nmos w=6u l=4u ng=6
 * bias lines: 100 um each across the block
 XCWBN ibias_b vss cparasitic c=10f
 XCWBP bias_p vss cparasitic c=10f
+XCWCN cg_n vss cparasitic c=10f
+XCWCP cg_p vss cparasitic c=10f
 * coupling nodes: 20 um from each cmim to its common gate
 XCWDS droop_source vss cparasitic c=3f
 XCWRS rise_source vss cparasitic c=3f
+XCWLS line_source vss cparasitic c=3f
 * mirror nodes: 40 um to the output devices beside the pass array
 XCWDD droop_drain vss cparasitic c=3f
+XCWLN line_drain vss cparasitic c=3f
 XCWSM sink_mirror vss cparasitic c=5f
 XCWRD rise_drain vss cparasitic c=3f
 XCWSO source_mirror vss cparasitic c=5f
 * clamp node: 30 um from the replica to the shunt
 XCWCL clamp vss cparasitic c=3f
+* soft-start node: 20 um to the sink
+XCWSS soft_n vss cparasitic c=2f
 * comparator nodes: 20 um each
 XCWLD low_decision vss cparasitic c=2f
 XCWHD high_decision vss cparasitic c=2f
