@@ -19,15 +19,15 @@ OTA systematic offset x 2               4 mV            under 0.1 mV (nominal VO
 Finite loop gain, 10 uA to 1 mA         2 mV            0.04 mV at tt, 0.03 at ss_cold, 0.28 at ff_hot (``load_mv``)
 Line, 1.8 to 2.4 V                      2 mV            0.002 mV at tt and ss_cold, 0.008 at ff_hot (``line_mv``)
 Temperature and leakage                 2 mV            under 0.3 mV between the corners' nominal VOUT
-Worst sample, all terms                 27.6 mV         8.9 mV (1.1911 V, ff_hot sample 9; ``vout_accuracy``)
+Worst sample, all terms                 27.6 mV         8.7 mV (1.2087 V, ff_hot sample 15; ``vout_accuracy`` in the last CI run, extracted core)
 ======================================  ==============  ==========================================================
 
-The worst of 90 samples lies 8.9 mV from 1.2 V, so 31 mV of the 40 mV window are left for layout effects and the reference, which is outside this IP. The mismatch models shift the mean by about -0.9 mV at every corner.
+The worst of 90 samples lies 8.7 mV from 1.2 V in the last CI run (8.9 mV before this round, on the schematic), so 31 mV of the 40 mV window are left for layout effects and the reference, which is outside this IP. The mismatch models shift the mean by about -0.9 mV at every corner.
 
 Quiescent current
 -----------------
 
-At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 24.3 uA (``quiescent`` in the whole sign-off run of this tree). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin. The plan's branches are grouped to match.
+At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 24.5 uA (``quiescent`` in the last whole CI run, on the extracted core; 24.3 uA before the boost gained its line path and soft start). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin; they were taken before this round's changes to the OTA (plain mirror load, replica diode fed from the replica) and the boost (line path, soft start), which were not measured block by block again. The plan's branches are grouped to match.
 
 ==================================================  =======  =========================================================
 Branch                                              Plan     Simulated
@@ -36,8 +36,8 @@ Divider (1.2 V over 240 kOhm of rhigh)              5 uA     4.9 uA (DC run of t
 Bias mirror, detectors, level shift, and ibias_n    4 uA     3.6 uA (``biasstart``: 2.6 uA own, 1.0 uA on ibias_n)
 OTA with ibias_p and ibias_b                        11 uA    12.3 uA (the OTA's block harness 11.8 uA, before the release clamp; its 0.5 uA reference added by ratio)
 Boost, idle                                         3 uA     2.9 uA (the boost's block harness, before the vout sink was added)
-Replica, pass leakage and the rest                  0.5 uA   0.6 uA (the total less the rows above)
-Total                                               23 uA    24.3 uA
+Replica, pass leakage and the rest                  0.5 uA   0.8 uA (the total less the rows above)
+Total                                               23 uA    24.5 uA
 ==================================================  =======  =========================================================
 
 At 1 mA load the OTA draws 34 uA, because the tail and sinks grow with the replica current. The margin to the 120 uA limit is the reserve for faster recovery.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had only the requirements and the plan. The first review found thirteen faults (L1 to L5, B1 to B5, O1 to O3), and the second four cases (S1 to S4). Each finding is listed with its failing case, its severity, the fix in the circuit or bench, and the run that covers it. Results come from one whole ``signoff run signoff/lomita_rail.toml`` on the schematic at tt, ss_cold and ff_hot, unless the entry names another run.
+The plan was reviewed twice by reviewers who had only the requirements and the plan. The first review found thirteen faults (L1 to L5, B1 to B5, O1 to O3), and the second four cases (S1 to S4). A third review, held on the first circuit rather than the plan, found eight faults (R1 to R8), listed in their own table below. Each finding is listed with its failing case, its severity, the fix in the circuit or bench, and the run that covers it. Results come from one whole ``signoff run signoff/lomita_rail.toml`` on the schematic at tt, ss_cold and ff_hot, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,58 @@ The plan was reviewed twice by reviewers who had only the requirements and the p
      - Ports
      - ``ldo_ota`` has a vout port and holds the replica pin with a PMOS cascode whose gate is one Vsg below vout
      - As L4.
+
+Review of the first circuit
+---------------------------
+
+A third review read the whole regulator at transistor level as first built, with operating points from settled transients, and found eight faults that no row saw (R1 to R8). Each is listed below with the run that now covers it. Unless an entry names another run, its figures come from one whole CI run of this tree (``.ci/run`` on a clean clone), whose ``signoff run signoff/lomita_rail.toml`` simulates the extracted core with the bias, the boost and the output array as schematics, and whose ``signoff run signoff/lomita_rail_op.toml`` simulates schematics only. Figures are given at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - At ff_hot and 10 uA the gate rests 0.37 V under VIN, so the OTA's PMOS loads and output cascode sit within 5 mV of Vdsat; the limiter's reference source and the boost's droop-path bias sink have no room either
+     - Gain at light load
+     - The OTA's output side is a plain PMOS mirror (no cascode above the gate); the OTA's PMOS bias units are four times as wide, in weak inversion, and the limiter stack lower; the boost's common gates take their gates from long diodes, so that their bias sinks sit 0.1 V or more over Vdsat
+     - Bench ``headroom`` (load swept from 0 to 1 mA, VIN 1.8, 2.1 and 2.4 V at every corner, schematic), row ``headroom``: least Vds over Vdsat 111.7 mV at tt, 63.6 at ss_cold (XMLS at 1.8 V), 108.9 at ff_hot. Met. Phase margin at 10 uA on the extracted core: 58.3, 60.3 and 59.2 deg (row ``phase_margin``).
+   * - R2
+     - At ff_hot and 10 uA the replica's drain sits 0.23 V under vout, because the holding cascode's diode runs at fifty times its current density
+     - Dropout, brown-out
+     - The diode is fed a 1:8 copy of the replica current and a 20 nA trickle, at the cascode's density; without the trickle the loop had a second stable state at ss_cold
+     - ``headroom``, row ``replica_drain``: 34.5 mV at tt, 31.1 at ss_cold, 39.1 at ff_hot, worst of 10 uA and 1 mA and the three VIN. Met. ``brownout`` at every corner: VOUT 1.2002, 1.2001 and 1.2010 V after both returns. The light-load case at the lowest VIN is the headroom bench's 10 uA point at VIN 1.8 V.
+   * - R3
+     - With the start-up device held off, ``bias_startup`` still reads a share (a dead mirror self-starts at ff_hot) or the run is voided, so the row cannot fail
+     - Start-up row
+     - ``biasstart`` prints the share only with the mirror at 0.5 uA or more and always prints the mirror current; a new row holds it between 0.5 and 2 uA on both ramps; ``ready`` may fail to rise without voiding the run
+     - Row ``bias_reference``: 1.00 uA at tt, 1.08 at ss_cold, 0.84 at ff_hot. Met. Planted faults in the same run: ``startup_never_off`` fails ``bias_startup`` (59% at ss_cold, 82% at tt, 88% at ff_hot, with the mirror at 2.8 to 10 uA) and ``startup_held_off`` fails ``bias_reference`` (1.2e-11 uA at ss_cold, 4.4e-5 uA at ff_hot on the 10 us ramp), both without a void run (scratch runs of ``biasstart`` in a patched copy; the CI run's fault check passed both).
+   * - R4
+     - The bias benches load the pins with 2u/2u diodes, not the OTA's, and leave out the lines
+     - Bench
+     - ``biasstart``, ``biaspins`` and ``biasrelease`` load the pins with the OTA's own diodes (4u/8u NMOS, 32u/2u PMOS) and the lines' estimated capacitance
+     - Rows ``bias_current_n`` and ``bias_current_p``: 1.00 / 1.00 uA at tt, 1.08 / 1.06 at ss_cold, 0.84 / 0.85 at ff_hot; ``bias_release_settled`` 0% and ``bias_release_ready`` 0.0001% at every corner. Met.
+   * - R5
+     - The feed-forward capacitor's bottom plate sits on fb, where its substrate capacitance adds a pole that the schematic does not show
+     - Extracted loop
+     - Cff's top plate is on fb and its bottom plate on sense; the Miller capacitors' bottom plates are on vout, and the boost's coupling capacitors have their bottom plates on vout and VIN
+     - ``loop`` at 10 uA on the extracted core: 58.3, 60.3 and 59.2 deg; the core alone (``signoff run signoff/ldo_core.toml``, bench ``core_loop``, extracted): 59.5, 62.8 and 57.1 deg. Met.
+   * - R6
+     - VIN stepped from 1.8 to 2.4 V and back with 1 us edges at 1 mA: VOUT falls 232 to 268 mV, because the gate does not follow a falling VIN
+     - Project row
+     - A line path in the boost: 1 pF from VIN into a common-gate NMOS with a dead zone, onto the droop path's sink mirror, pulls the gate down with a falling VIN
+     - Bench ``linestep`` at 10 uA and 1 mA, rows ``line_step_rise`` and ``line_step_fall``: rise 107, 89 and 132 mV, fall 97, 80 and 132 mV. Met. Before the fix: fall 239 mV at tt and 268 at ff_hot at 1 mA (first runs of the bench on the former boost).
+   * - R7
+     - After a 1 mA release to 10 uA, VOUT peaks, then falls to 1.162 to 1.168 V and stays low for more than 1 us; the release rows looked at 50 uA only
+     - Project rows
+     - The boost's sourcing clamp takes a 1:40 copy of the vout sink's current, so sourcing tapers off before the gate passes the 10 uA level
+     - Bench ``release`` at 10 and 50 uA, rows ``release_peak_light``, ``release_sag``, ``release_recovery_light``: peak 1.298, 1.289 and 1.311 V; lowest VOUT after the peak 1.178 V at each corner; recovery 802, 789 and 734 ns. Met. Before the fix: recovery 1783, 1754 and 1861 ns at 10 uA. At five crossings of the ranges the recovery at 10 uA still misses 1 us (1205 to 1801 ns, ``make crossings``); that case stands in the pending list.
+   * - R8
+     - pd released with VIN already up: VOUT overshoots to 1.337 V at ff_hot and 1.61 V at sf, 2.4 V, -40 C, because fb trails vout while the gate is pulled down fast
+     - Project rows
+     - Soft start: the boost's fb-low sink takes its gate from a diode with 0.34 pF fed 0.125 uA, so it comes on over about 3 us after a release of pd
+     - Bench ``enable`` at 10 uA and 1 mA, rows ``enable_peak`` and ``enable_settle``: peak 1.208, 1.213 and 1.205 V, settling 7.4, 9.4 and 4.4 us. Met. Power-up settling on the 10 us ramp: 12.0, 16.3 and 10.7 us (limit 20). At the eight crossings, the mixed corners included: peak 1.216 V, settling 8.3 us at worst (``make crossings``).

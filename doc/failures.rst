@@ -256,3 +256,56 @@ transient that gives the operating point in 10 ns steps. The ``loop`` and
 from a 150 us transient in steps of 50 ns at most (``optran 0 0 0 50n 150u
 0``): a run of both loads takes 51 s at tt, and VOUT at the operating point
 reads 1.2002 V at tt and ss_cold and 1.2009 V at ff_hot (10 uA).
+
+Boost bias sinks in triode
+--------------------------
+The common gates of the boost's droop and rise paths shared their gate bias
+with their own bias sinks, so each sink's Vds was one common gate's Vgs less
+its own: the droop path's sink XNDS sat 27 to 35 mV under Vdsat at every
+corner (``headroom``). Each common gate now takes its gate from a long diode
+of its own (1u/16u NMOS, 2u/16u PMOS) fed one bias unit, which sets it
+0.25 V above its sink's gate. XNDS keeps 109 mV or more over Vdsat
+(``headroom`` in the CI run).
+
+Line step: gate left behind by a falling VIN
+--------------------------------------------
+With VIN stepped from 2.4 to 1.8 V in 1 us at 1 mA, the gate stayed where it
+was, the pass device lost 0.6 V of Vsg and VOUT fell 239 mV at tt and
+268 mV at ff_hot (first runs of ``linestep`` on the former boost; limit
+200 mV). A line path now couples VIN through 1 pF into a common-gate NMOS
+with a dead zone of twice its 0.25 uA bias, and its mirror drives the droop
+path's sink, so a falling VIN pulls the gate down with it. The fall is
+97 mV at tt, 80 mV at ss_cold and 132 mV at ff_hot, the worst of 10 uA and
+1 mA (CI run).
+
+Sag after a release to 10 uA
+----------------------------
+After a 1 mA release to 10 uA the rise path kept sourcing into the gate past
+the 10 uA level, VOUT fell to 1.164 to 1.168 V after its peak and took 1754
+to 1861 ns to return within 2% (first runs of ``release`` on the former
+boost). The sourcing clamp now also takes a 1:40 copy of the vout sink's
+current, which raises its threshold while the boost sources, so sourcing
+tapers off before the gate passes the 10 uA level. The lowest VOUT after the
+peak is 1.178 V and the recovery 734 to 802 ns at the three corners (CI
+run). At five crossings of the ranges the recovery still takes 1205 to
+1801 ns (``make crossings``); no attempt at those cases is recorded yet, and
+they stand in the pending list.
+
+Overshoot when pd is released with VIN up
+-----------------------------------------
+Released with VIN already settled, the OTA and the boost's fb-low sink (10 uA)
+pulled the gate down at once, VOUT rose faster than fb could follow across
+the divider, and VOUT peaked at 1.337 V at ff_hot, 1.492 V at fs, 2.4 V,
+-40 C and 1.608 V at sf, 2.4 V, -40 C (first runs of ``enable``; limit
+1.32 V). The fb-low sink now takes its gate from a diode with 0.34 pF that
+one half bias unit charges over about 3 us, so the sink comes on after VOUT
+has first risen. The peak is 1.208, 1.213 and 1.205 V at tt, ss_cold and
+ff_hot and 1.216 V at worst over the eight crossings, and power-up settling
+on the 10 us ramp stays within 16.3 us (CI run and ``make crossings``).
+
+Undershoot stretch goal (120 mV), open
+--------------------------------------
+The stretch row gates nothing and is missed at ff_hot: 133 mV on the
+extracted core (CI run), 119 mV at tt and 107 mV at ss_cold. No attempt at
+it is recorded in this round; the three attempts that the row asks for are
+still to be made and written here.

@@ -25,10 +25,10 @@ Each block is one SPICE subcircuit under `ip/`, with the reason for each size be
 
 | Cell | Ports | Contents |
 |---|---|---|
-| lomita_rail | vin vout vref pd vss | top level: ldo_bias, ldo_core, ldo_cout, with sense tied to vout |
-| ldo_core | vin vout sense vref ibias_n ibias_p ready vss | ldo_ota, ldo_boost, ldo_pass, ldo_miller, ldo_divider |
-| ldo_ota | vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss | folded-cascode OTA, PMOS pair W/L 350, adaptive tail (2.5 uA + 5 x replica, clamped near 30 uA, on a small fast gate) and sinks, replica cascode held at vout, ready pull-up on the gate, follower that holds vout at 0 V when the gate falls at the release of pd |
-| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), slow path (two comparators at about +-19 mV on fb, 10 uA), sourcing clamp at the 10 uA gate level |
+| lomita_rail | vin vout vref pd vss | top level: ldo_bias, ldo_core, ldo_boost, ldo_cout, with sense tied to vout |
+| ldo_core | vin vout sense vref gate fb ibias_n ibias_p ibias_b ready vss | ldo_ota, ldo_pass, ldo_miller, ldo_divider: the drawn core; gate, fb and ibias_b are ports for ldo_boost |
+| ldo_ota | vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss | folded-cascode OTA, PMOS pair W/L 350, adaptive tail (2.5 uA + 5 x replica, clamped near 30 uA, on a small fast gate) and sinks, plain PMOS mirror load, replica cascode held at vout by a diode fed 1:8 of the replica current and 20 nA, ready pull-up on the gate, follower that holds vout at 0 V when the gate falls at the release of pd |
+| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), line path (1 pF from VIN into a common-gate NMOS, onto the droop path's sink), slow path (two comparators at about +-19 mV on fb, 10 uA, the fb-low sink soft-started over about 3 us), sourcing clamp at the 10 uA gate level |
 | ldo_pass | vin gate vout replica | pass PMOS 600u/0.5u in 240 fingers, replica of one finger |
 | ldo_miller | gate vout vss | Cc 10 pF of cap_cmim in series with Rz 4 kOhm of rppd |
 | ldo_divider | sense fb vss | eight 30 kOhm rhigh units, 1:1, 5 uA, with 1 pF across the upper half |
@@ -47,52 +47,88 @@ Bias crosses block boundaries as currents: ibias_n (about 1 uA out of ldo_bias i
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/lomita_rail.toml` of this tree, with every block simulated as its schematic (no layout is drawn yet, so rows that the specification states as extracted are judged on the schematic). Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
+The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone, 799 s on 8 cores), which ran `signoff run` on each configuration. In `signoff/lomita_rail.toml` every bench simulates the extracted core (ldo_core, drawn and extracted with its wiring capacitance) with ldo_bias, ldo_boost and ldo_cout as schematics; those rows are marked extracted. The rows of `signoff/lomita_rail_op.toml` and the bias benches simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1927 to 1.2077 | 1.1930 to 1.2073 | 1.1926 to 1.2083 | met |
-| VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2000 | 1.2000 | 1.2003 | met |
-| Phase margin, 10 uA / 1 mA | 45 deg min | 58.9 / 94.7 | 60.9 / 101.3 | 59.7 / 85.4 | met |
-| Unity-gain frequency, 10 uA / 1 mA | | 222 kHz / 2.11 MHz | 272 kHz / 2.86 MHz | 172 kHz / 1.65 MHz | |
-| Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 121 | 109 | 135 | met |
-| Undershoot, stretch goal | 120 mV max | 121 | 109 | 135 | missed (stretch) |
-| Recovery after the step | 1000 ns max | 342 | 325 | 376 | met |
-| PSRR at 10 kHz, 1 mA | 40 dB min | 45.4 | 46.2 | 44.4 | met |
-| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 11.1 / 10.0 | 12.6 / 12.6 | 10.8 / 8.8 | met |
-| Power-up peak, 10 uA / 1 mA | 1.32 V max | 1.237 / 1.229 | 1.201 / 1.236 | 1.306 / 1.249 | met |
-| Start-up device current after start-up | 1% max | 3e-7 | 4e-11 | 2e-4 | met |
-| Quiescent current at 10 uA load | 120 uA max | 24.3 | | | met |
-| Model undershoot against transistors | 15% max | | | | model not built |
-| Release peak, 1 mA to 50 uA | 1.32 V max | 1.297 | 1.288 | 1.308 | met |
-| Release recovery | 1000 ns max | 373 | 260 | 428 | met |
-| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 143 | 134 | 167 | met |
-| Burst: release peak, 1 mA to 10 or 50 uA | 1.32 V max | 1.300 | 1.291 | 1.312 | met |
-| Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2000 | 1.2000 | 1.2003 | met |
-| Brown-out, highest VOUT, the 10 us return from 1.15 V included | 1.32 V max | 1.251 | 1.231 | 1.268 | met |
-| VOUT with pd high, before / after operation | 0.05 V max | 0.00002 / 0.0001 | 0.00002 / 0.0001 | 0.0006 / 0.0004 | met |
-| VIN current with pd high, before / after operation | 1 uA max | 0.013 / 0.043 | 0.003 / 0.029 | 0.082 / 0.092 | met |
-| Lowest VOUT at power-up / over the function bench | -0.05 V min | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| VIN when ready rises, 10 us ramp | 1.6 V max | 1.423 | 1.555 | 1.430 | met |
-| VOUT at the loop / supply-rejection benches' operating points | 1.16 to 1.24 V | 1.2000 / 1.2000 | 1.2000 / 1.2000 | 1.2005 / 1.2000 | met |
-| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0001 | 0 / 0.0001 | 0 / 0.0001 | met |
-| Bias currents ibias_n / ibias_p | 0.5 to 2 uA | 1.00 / 0.99 | 1.08 / 1.05 | 0.84 / 0.85 | met |
-| Least folding-branch current at 1 mA | 1 uA min | 2.34 | 2.52 | 1.93 | met |
-| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | under 0.001 | under 0.001 | 0.0011 | met |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1939 to 1.2070 | 1.1942 to 1.2064 | 1.1940 to 1.2087 | extracted | met |
+| VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
+| Phase margin, 10 uA / 1 mA | 45 deg min | 58.3 / 97.0 | 60.3 / 103.0 | 59.2 / 88.0 | extracted | met |
+| Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 119 | 107 | 133 | extracted | met |
+| Undershoot, stretch goal | 120 mV max | 119 | 107 | 133 | extracted | missed at ff_hot (stretch) |
+| Recovery after the step | 1000 ns max | 338 | 312 | 379 | extracted | met |
+| PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.5 | extracted | met |
+| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 12.0 / 10.7 | 16.3 / 15.0 | 10.7 / 9.7 | extracted | met |
+| Power-up peak, 10 uA / 1 mA | 1.32 V max | 1.201 / 1.218 | 1.207 / 1.208 | 1.291 / 1.236 | extracted | met |
+| Start-up device current after start-up | 1% max | 3e-7 | 4e-11 | 2e-4 | schematic | met |
+| Quiescent current at 10 uA load | 120 uA max | 24.5 | | | extracted | met |
+| Model undershoot against transistors | 15% max | | | | | model not built |
+| Core alone: phase margin at 10 uA | 45 deg min | 59.5 | 62.8 | 57.1 | extracted | met (ldo_core) |
+| Release peak, 1 mA to 50 uA | 1.32 V max | 1.295 | 1.286 | 1.306 | extracted | met |
+| Release recovery, 1 mA to 50 uA | 1000 ns max | 321 | 267 | 373 | extracted | met |
+| Release to 10 or 50 uA: peak | 1.32 V max | 1.298 | 1.289 | 1.311 | extracted | met |
+| Release to 10 or 50 uA: lowest VOUT after the peak | 1.16 V min | 1.178 | 1.178 | 1.178 | extracted | met |
+| Release to 10 or 50 uA: recovery | 1000 ns max | 802 | 789 | 734 | extracted | met |
+| Line step 1.8 to 2.4 V and back, 1 us edges: rise / fall | 200 mV max | 107 / 97 | 89 / 80 | 132 / 132 | extracted | met |
+| Enable with VIN up: peak, 10 uA and 1 mA | 1.32 V max | 1.208 | 1.213 | 1.205 | extracted | met |
+| Enable with VIN up: settling | 20 us max | 7.4 | 9.4 | 4.4 | extracted | met |
+| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 122 | 115 | 144 | extracted | met |
+| Burst: release peak, 1 mA to 10 or 50 uA | 1.32 V max | 1.298 | 1.289 | 1.311 | extracted | met |
+| Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
+| Brown-out, highest VOUT, the 10 us return from 1.15 V included | 1.32 V max | 1.249 | 1.206 | 1.268 | extracted | met |
+| VOUT with pd high, before / after operation | 0.05 V max | 0.00001 / 0.0002 | 0.00002 / 0.0002 | 0.0007 / 0.0005 | extracted | met |
+| VIN current with pd high, before / after operation | 1 uA max | 0.014 / 0.087 | 0.005 / 0.063 | 0.099 / 0.149 | extracted | met |
+| Lowest VOUT at power-up / function / enable | -0.05 V min | 0 / 0 / -0.000002 | -0.0008 / 0 / -0.000008 | 0 / 0 / 0 | extracted | met |
+| VIN when ready rises, 10 us ramp | 1.6 V max | 1.424 | 1.555 | 1.430 | extracted | met |
+| VOUT at the loop / supply-rejection benches' operating points | 1.16 to 1.24 V | 1.2002 / 1.2000 | 1.2002 / 1.2000 | 1.2013 / 1.2000 | extracted | met |
+| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0001 | 0 / 0.0001 | 0 / 0.0001 | schematic | met |
+| Bias core current once started, 10 us and 1 ms ramps | 0.5 to 2 uA | 1.00 | 1.08 | 0.84 | schematic | met |
+| Bias currents ibias_n / ibias_p, into the OTA's own diodes | 0.5 to 2 uA | 1.00 / 1.00 | 1.08 / 1.06 | 0.84 / 0.85 | schematic | met |
+| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.000002 | under 0.000001 | 0.0009 | extracted | met |
+| Least Vds over Vdsat, OTA signal path and boost bias sinks, 0 to 1 mA, VIN 1.8 to 2.4 V | 50 mV min | 111.7 | 63.6 | 108.9 | schematic | met |
+| Replica drain from vout, 10 uA and 1 mA, VIN 1.8 to 2.4 V | 50 mV max | 34.5 | 31.1 | 39.1 | schematic | met |
+| Least folding-branch current, 0 to 1 mA, VIN 1.8 to 2.4 V | 1 uA min | 2.43 | 2.63 | 2.01 | schematic | met |
 
-The upper rows are the specification's, the lower ones (from the release peak on) are the design's own. All figures are from the schematic. The last whole `.ci/run` (tests and sign-off) on a clean clone took 252 s on 8 cores and ended SIGNOFF OPEN; the ripple and ready-fall row above comes from that run, the rest from the whole run before it, with the same circuit.
+The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. The core's own configuration (`signoff run signoff/ldo_core.toml`) ends SIGNOFF PASS, with the core's VOUT at its operating point at 1.2001 to 1.2005 V; the operating-point configuration ends SIGNOFF PASS; the regulator's configuration ends SIGNOFF OPEN, with only the model's row open. The last whole `.ci/run` on a clean clone with an empty HOME took 799 s on 8 cores.
+
+## Layout
+
+The core that the specification names (the OTA, the pass device, the Miller network and the divider) is drawn by one klayout.db script a block under `layout/`, with the kit's PCells, and joined by `layout/ldo_core.py` (`make layout` writes `build/gds/ldo_core.gds`). `layout/kit.py` holds the kit's layer numbers and the few drawing steps that every block shares (placing a PCell, a gate contact, a via stack, a pin).
+
+![The drawn core](doc/ldo_core_layout.png)
+
+| Block | Size | Matching |
+|---|---|---|
+| ldo_ota | 226 x 74 um | input pair A B B A in common centroid with a dummy at each end, in its own well; folding sinks, adaptive sinks and PMOS loads interdigitated; replica mirror in one row |
+| ldo_pass | 56 x 27 um | 240 fingers in five rows, the replica finger in the middle of the array; ntap ring on vin and ptap ring on vss all round |
+| ldo_miller | 100 x 84 um | four 41 um cmim units, bottom plates on vout, Rz on the gate side |
+| ldo_divider | 63 x 53 um | eight rhigh units in common centroid (U L L U U L L U) with a dummy at each end, fb tapped at the centre, Cff with its top plate on fb |
+| ldo_core | 343 x 140 um, 48,004 um^2 | the OTA on the left, a routing column, the pass device with the Miller network below it, the divider under the OTA; vin on TopMetal1 |
+
+The core passes the kit's DRC with no error and matches `ip/ldo_core.spice` in LVS (`signoff run signoff/ldo_core.toml`). The kit's DRC deck misses two rules that the specification asks for: LU.b (it passes an N+ area that is only partly within 20 um of a tie) and the spacing beside wide metal (it passes two wide lines that face each other too closely). `scripts/check_rules.py` measures both on the built GDS (`make rules`, run by CI), and both stay in `signoff/pending` as 'tool:' rows.
+
+## Configurations
+
+| Configuration | Kind | Simulates | Holds |
+|---|---|---|---|
+| `signoff/ldo_core.toml` | analog | the extracted core alone, on bench bias currents, with the 100 pF array | DRC, LVS, extraction; the core's phase margin at 10 uA and its operating point; the planted layout fault `divider_tap_off` |
+| `signoff/lomita_rail.toml` | models | the whole regulator with the extracted core; ldo_bias, ldo_boost and ldo_cout as schematics | every row of the specification and the design's own rows |
+| `signoff/lomita_rail_op.toml` | models | the whole regulator as schematics | rows that read operating points of devices inside ldo_core (headroom, replica drain, folding current), which the extracted core renumbers; the extraction adds only capacitance, so the DC points are the schematic's |
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. Today `signoff/ldo_core.toml` and `signoff/lomita_rail_op.toml` end SIGNOFF PASS, and `signoff/lomita_rail.toml` ends SIGNOFF OPEN, because the model's row and parts in `signoff/pending` are still open.
 
 | Command | What it does |
 |---|---|
 | `make run` | simulates the whole regulator at tt and prints VOUT at 10 uA and 1 mA (the `function` bench) |
 | `make test` | sets up a Python environment in `build/venv` and runs the tests (the command that `.ci/run` calls) |
 | `make sim BENCH=loop CORNER=ff_hot` | one bench at one corner, with its deck and log left under `build/signoff` |
-| `make signoff` | the whole sign-off run |
-| `make crossings` | the shorter benches at four crossings of the ranges, outside CI (about 10 minutes) |
+| `make layout` | draws the core into `build/gds/ldo_core.gds` |
+| `make rules` | the project's own LU.b and wide-metal spacing check on the drawn core |
+| `make layout-png` | redraws `doc/ldo_core_layout.png` from the built GDS |
+| `make signoff` | the whole sign-off run of every configuration |
+| `make crossings` | the shorter benches at eight crossings of the ranges, outside CI (about 25 minutes on 8 cores) |
 
 To simulate the regulator in a deck of your own, include `ip/lomita_rail.spice`, which includes its blocks, and load the kit's corner libraries for MOS (hv), resistors and capacitors.
 
@@ -102,42 +138,65 @@ The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` 
 
 | Bench | Measures |
 |---|---|
-| regulation | VOUT at VIN 1.8, 2.1, 2.4 V and 10 uA, 1 mA; folding-branch and slow-path currents at the settled points |
+| regulation | VOUT at VIN 1.8, 2.1, 2.4 V and 10 uA, 1 mA; slow-path current at the settled points |
+| headroom | slow load sweep from 0 to 1 mA: least Vds over Vdsat of the OTA's signal-path devices and the boost's bias sinks, the replica drain's distance from vout at 10 uA and 1 mA, least folding-branch current (schematic only) |
 | function | pd high, release, 10 uA, 1 mA, pd high again: VOUT in each state, VIN current with pd high |
 | loop | loop gain broken between vout and sense by a series source: phase margin, unity-gain frequency, gain margin |
 | loadstep | 50 uA to 1 mA and back, each level 2 us: undershoot, recovery, release overshoot and recovery |
 | burst | 1 mA released to 10 or 50 uA and applied again after 100 ns to 1 us |
 | psrr | AC on VIN at 1 mA |
+| linestep | VIN 1.8 to 2.4 V and back with 1 us edges at 10 uA and 1 mA: largest rise and fall of VOUT |
+| release | 1 mA released to 10 or 50 uA: peak, lowest VOUT after the peak, recovery |
+| enable | pd released with VIN settled, at 10 uA and 1 mA: peak and settling |
 | powerup | 10 us VIN ramp: settling, peak, VIN at ready |
 | brownout | 1 ms VIN ramp, dip to 1.15 V and back |
 | quiescent | VIN current less load current at 10 uA |
 | biasstart | ldo_bias alone on 10 us and 1 ms ramps: start-up device current as a share of the mirror current |
 | biaspins | ldo_bias with the OTA's diode loads: both bias currents with their sign, and the off state |
 | biasrelease | ldo_bias alone, pd released at 20 us with VIN up: ripple of the bias current 20 to 40 us after the release, fall of ready from 5 us after it |
+| core_loop | ldo_core alone on bench bias currents with the 100 pF array, loop broken at sense: phase margin at 10 uA (configuration `ldo_core`) |
 
-Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
+The bias benches load the pins with the OTA's own bias diodes and the lines' capacitance. The loop and psrr benches take their operating point from a 150 us transient, because the DC iteration fails on the bias loop. Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
 
 ## Crossings
 
-The three corners of the sign-off pair slow devices with low VIN, cold and slow passives, and fast devices with high VIN, heat and fast passives. `make crossings` (`sweeps/crossings.toml`) runs the benches biasstart, biasrelease, function, loop, psrr, loadstep, burst, powerup and brownout at four corners that cross those pairings: ff_hot_low_vin (ff, 1.8 V, 105 C, fast passives), ss_cold_high_vin (ss, 2.4 V, -40 C, slow passives), ss_cold_fast_passives (ss, 1.8 V, -40 C, fast passives) and ff_hot_slow_passives (ff, 2.4 V, 105 C, slow passives). The regulation, quiescent and biaspins benches are not run there. In the last run, on this tree, every row was met at all four except the stretch goal for the undershoot:
+The three corners of the sign-off pair slow devices with low VIN, cold and slow passives, and fast devices with high VIN, heat and fast passives. `make crossings` (`sweeps/crossings.toml`) runs the benches biasstart, biasrelease, function, loop, psrr, loadstep, burst, powerup, brownout, linestep, release and enable at eight corners that cross those pairings, on the extracted core:
 
-| Figure | Limit | Worst over the four crossings | Where |
+| Corner | Process | VIN | Temperature | Passives |
+|---|---|---|---|---|
+| ff_hot_low_vin | ff | 1.8 V | 105 C | fast |
+| ss_cold_high_vin | ss | 2.4 V | -40 C | slow |
+| ss_cold_fast_passives | ss | 1.8 V | -40 C | fast |
+| ff_hot_slow_passives | ff | 2.4 V | 105 C | slow |
+| sf_cold_high_vin | sf | 2.4 V | -40 C | slow |
+| fs_cold_high_vin | fs | 2.4 V | -40 C | slow |
+| sf_hot_low_vin | sf | 1.8 V | 105 C | fast |
+| fs_hot_low_vin | fs | 1.8 V | 105 C | fast |
+
+The regulation, quiescent, biaspins and headroom benches are not run there. In the last run, on this tree, every row was met at all eight crossings except the recovery after a release to 10 uA and the stretch goal for the undershoot:
+
+| Figure | Limit | Worst over the eight crossings | Where |
 |---|---|---|---|
-| Phase margin at 10 uA | 45 deg min | 54.1 | ss_cold_fast_passives |
-| PSRR at 10 kHz | 40 dB min | 42.2 | ff_hot_slow_passives |
-| Undershoot | 200 mV max (stretch 120) | 138 | ff_hot_low_vin |
-| Recovery / release recovery | 1000 ns max | 499 / 690 | ff_hot_slow_passives |
-| Release peak / burst release peak | 1.32 V max | 1.312 / 1.316 | ff_hot_low_vin |
-| Burst drop | 200 mV max | 171 | ff_hot_low_vin |
-| Power-up settling / peak | 20 us / 1.32 V max | 11.8 / 1.296 | ss_cold_fast_passives / ff_hot_slow_passives |
+| Phase margin at 10 uA | 45 deg min | 53.0 | ss_cold_fast_passives |
+| PSRR at 10 kHz | 40 dB min | 42.3 | ff_hot_slow_passives |
+| Undershoot | 200 mV max (stretch 120) | 141 | fs_hot_low_vin |
+| Recovery / release recovery from 1 mA to 50 uA | 1000 ns max | 498 / 590 | ff_hot_slow_passives |
+| Release recovery from 1 mA to 10 uA | 1000 ns max | 1801 (missed) | sf_hot_low_vin |
+| Lowest VOUT after a release to 10 uA | 1.16 V min | 1.161 | ss_cold_fast_passives |
+| Release peak / burst release peak | 1.32 V max | 1.313 / 1.317 | sf_hot_low_vin |
+| Burst drop | 200 mV max | 155 | ss_cold_fast_passives |
+| Line step, rise / fall | 200 mV max | 147 / 166 | ff_hot_slow_passives |
+| Enable peak / settling | 1.32 V / 20 us max | 1.216 / 8.3 | ss_cold_fast_passives / fs_hot_low_vin |
+| Power-up settling / peak | 20 us / 1.32 V max | 14.3 / 1.223 | ss_cold_fast_passives / sf_cold_high_vin |
 | VIN when ready rises | 1.6 V max | 1.578 | ss_cold_fast_passives |
 | Brown-out peak | 1.32 V max | 1.273 | ff_hot_slow_passives |
-| VIN current with pd high | 1 uA max | 0.096 | ff_hot_slow_passives |
+| VIN current with pd high | 1 uA max | 0.158 | ff_hot_slow_passives |
 
-The crossings are not in CI, and the stretch goal for the undershoot is missed at ff_hot_low_vin (138 mV) and ff_hot_slow_passives (131 mV), as at ff_hot.
+The crossings are not in CI. The recovery after a 1 mA release to 10 uA misses 1000 ns at five of them (1801 ns at sf_hot_low_vin, 1779 at fs_hot_low_vin, 1681 at ff_hot_low_vin, 1386 at ss_cold_fast_passives, 1205 at ff_hot_slow_passives) and stands in `signoff/pending`. The stretch goal for the undershoot is missed at four (141 mV at fs_hot_low_vin, 135 at sf_hot_low_vin and ff_hot_low_vin, 128 at ff_hot_slow_passives).
 
 ## Documents
 
 - `doc/budgets.rst`: the VOUT error and quiescent-current budgets, simulated.
 - `doc/design_review.rst`: the findings of the plan's reviews and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, and attempts at rows still open.
+- `doc/ldo_core_layout.png`: the drawn core, drawn from the built GDS by `make layout-png`.
