@@ -79,6 +79,21 @@ def pin(cell, layer, x1, y1, x2, y2, net):
     return box
 
 
+def ring(cell, name, x1, y1, x2, y2):
+    """Ring of 1 um tap PCells (ntap1 or ptap1) with its Activ inside (x1, y1, x2, y2), Metal1 ring over it."""
+    tap, corner = 1.0, 0.4   # ntap1 width (NBL.a); Activ gap at the corners (Cont.b, pSD.b)
+    place(cell, name, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x1, y1)
+    place(cell, name, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x2 - tap, y1)
+    length = "%gu" % round(x2 - x1 - 2 * tap - 2 * corner, 3)
+    place(cell, name, {"w": "1u", "l": length}, x2 - tap - corner, y1, rot=90)
+    place(cell, name, {"w": "1u", "l": length}, x2 - tap - corner, y2 - tap, rot=90)
+    e = 0.08  # Metal1 inset of the PCell
+    rect(cell, M1, x1 + e, y1 + e, x2 - e, y1 + tap - e)
+    rect(cell, M1, x1 + e, y2 - tap + e, x2 - e, y2 - e)
+    rect(cell, M1, x1 + e, y1 + e, x1 + tap - e, y2 - e)
+    rect(cell, M1, x2 - tap + e, y1 + e, x2 - e, y2 - e)
+
+
 def new_layout():
     """Return an empty layout for technology sg13g2, dbu 0.001."""
     layout = db.Layout()

@@ -1,13 +1,12 @@
 # Divider: eight rhigh units in common centroid, dummies at the ends, and Cff
 
-from kit import M1, M2, M5, TM1, place, rect, via_stack, pin, new_layout, write
+from kit import ring, M1, M2, M5, TM1, place, rect, via_stack, pin, new_layout, write
 
 UNIT = {"w": "2u", "l": "43u", "b": "0"}   # 30 kOhm rhigh unit
 L = 43.0                  # unit length
 PITCH = 3.0               # unit pitch: 2 um body, 1 um space
 PAD = (0.02, 1.98)        # Metal1 head across a unit
 TAP = 1.0                 # ptap1 width
-CORNER = 0.4              # Activ gap at the ring's corners (Cont.b, pSD.b)
 RING = (-2.2, -6.0, 31.2, 47.0)    # ptap ring's outer Activ edges
 CX, CY = 33.8, 2.0        # Cff's MIM origin, 2.6 um past the ring
 RIGHT = CX + 27.0         # block's right edge, past Cff's Metal5 plate
@@ -41,19 +40,6 @@ def top(cell, p):
     via_stack(cell, x(p) + PAD[0], TOP, x(p) + PAD[1], TOP + 0.8, M1, M2)
 
 
-def ring(cell, x1, y1, x2, y2):
-    """ptap1 ring with its Activ inside (x1, y1, x2, y2), Metal1 ring over it."""
-    place(cell, "ptap1", {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x1, y1)
-    place(cell, "ptap1", {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x2 - TAP, y1)
-    length = "%gu" % round(x2 - x1 - 2 * TAP - 2 * CORNER, 3)
-    place(cell, "ptap1", {"w": "1u", "l": length}, x2 - TAP - CORNER, y1, rot=90)
-    place(cell, "ptap1", {"w": "1u", "l": length}, x2 - TAP - CORNER, y2 - TAP, rot=90)
-    e = 0.08  # Metal1 inset of the PCell
-    rect(cell, M1, x1 + e, y1 + e, x2 - e, y1 + TAP - e)
-    rect(cell, M1, x1 + e, y2 - TAP + e, x2 - e, y2 - e)
-    rect(cell, M1, x1 + e, y1 + e, x1 + TAP - e, y2 - e)
-    rect(cell, M1, x2 - TAP + e, y1 + e, x2 - e, y2 - e)
-
 
 def draw(layout):
     cell = layout.create_cell("ldo_divider")
@@ -64,7 +50,7 @@ def draw(layout):
         place(cell, "rhigh", UNIT, x(p), 0.0)
 
     # substrate ring on vss
-    ring(cell, *RING)
+    ring(cell, "ptap1", *RING)
 
     # sense: bottom of 8, Cff
     bottom(cell, 8, TRACK_A)

@@ -1,13 +1,12 @@
 # OTA: folded cascode with a common-centroid PMOS pair, adaptive tail and sinks, replica cascode
 
-from kit import (M1, M2, M3, M4, M5, GATPOLY, PSD, NWELL, THICKGATEOX,
+from kit import (ring, M1, M2, M3, M4, M5, GATPOLY, PSD, NWELL, THICKGATEOX,
                  place, rect, gate_contact, via_stack, pin, new_layout, write)
 
 PITCH = 0.38              # finger pitch beyond l: contact and its two spaces to poly
 TAP = 1.0                 # ntap1 and ptap1 width (NBL.a)
 TAP_GAP = 0.6             # Activ from a row's far edge to its tap: pSD 0.4 from NMOS gates
 SIDE_GAP = 0.6            # Activ from a ring's side to the next device
-CORNER = 0.4              # Activ gap at a ring's corners (Cont.b, pSD.b)
 GAP = 0.8                 # Activ between two devices in a row
 WELL = 0.7                # NWell around P+ and ties (NW.c1, NW.e1: 0.62)
 WELL_GAP = 2.0            # PWell between wells of different nets (NW.b1: 1.8)
@@ -145,18 +144,6 @@ def tap(cell, name, x1, x2, y):
     place(cell, name, {"w": "1u", "l": "%gu" % round(x2 - x1, 3)}, x2, y, rot=90)
     rect(cell, M1, x1 + 0.08, y + 0.08, x2 - 0.08, y + TAP - 0.08)
 
-
-def ring(cell, name, x1, y1, x2, y2):
-    """Ring of tap PCells with its Activ inside x1, y1, x2, y2, Metal1 ring over it."""
-    place(cell, name, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x1, y1)
-    place(cell, name, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x2 - TAP, y1)
-    tap(cell, name, x1 + TAP + CORNER, x2 - TAP - CORNER, y1)
-    tap(cell, name, x1 + TAP + CORNER, x2 - TAP - CORNER, y2 - TAP)
-    e = 0.08  # Metal1 inset of the PCell
-    rect(cell, M1, x1 + e, y1 + e, x1 + TAP - e, y2 - e)
-    rect(cell, M1, x2 - TAP + e, y1 + e, x2 - e, y2 - e)
-    rect(cell, M1, x1 + e, y1 + e, x2 - e, y1 + TAP - e)
-    rect(cell, M1, x1 + e, y2 - TAP + e, x2 - e, y2 - e)
 
 
 def well(cell, devs, x1, y1, x2, y2):

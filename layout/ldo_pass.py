@@ -1,6 +1,6 @@
 # Pass device: 240 fingers of sg13_hv_pmos in five rows, with a one-finger replica
 
-from kit import (M1, M2, M3, M4, GATPOLY, PSD, NWELL, THICKGATEOX,
+from kit import (ring, M1, M2, M3, M4, GATPOLY, PSD, NWELL, THICKGATEOX,
                  place, rect, gate_contact, via_stack, pin, new_layout, write)
 
 ROWS = 5                  # 240 fingers as 5 rows of two halves of 24
@@ -24,7 +24,6 @@ POLY = (0.34, 0.59)       # first gate's left edge and centre in the PCell
 COLLECT = (-2.0, -1.0)    # gate collector on Metal2, left of the array
 TOP = (ROWS - 1) * ROW + BAR_Y[1]   # top of the last gate bar
 TAP = 1.0                 # ntap1 and ptap1 width (NBL.a)
-CORNER = 0.4              # Activ gap at a ring's corners (Cont.b, pSD.b)
 WELL = 0.7                # NWell and thick oxide around the ntap ring (NW.e1)
 
 
@@ -32,19 +31,6 @@ def strip_x(x0, k):
     """Centre of source/drain strip k of a PCell at x0."""
     return x0 + 0.15 + k * PITCH_F
 
-
-def ring(cell, name, x1, y1, x2, y2):
-    """Ring of 1 um tap PCells with its Activ inside (x1, y1, x2, y2), Metal1 ring over it."""
-    place(cell, name, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x1, y1)
-    place(cell, name, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x2 - TAP, y1)
-    length = "%gu" % round(x2 - x1 - 2 * TAP - 2 * CORNER, 3)
-    place(cell, name, {"w": "1u", "l": length}, x2 - TAP - CORNER, y1, rot=90)
-    place(cell, name, {"w": "1u", "l": length}, x2 - TAP - CORNER, y2 - TAP, rot=90)
-    e = 0.08  # Metal1 inset of the PCell
-    rect(cell, M1, x1 + e, y1 + e, x2 - e, y1 + TAP - e)
-    rect(cell, M1, x1 + e, y2 - TAP + e, x2 - e, y2 - e)
-    rect(cell, M1, x1 + e, y1 + e, x1 + TAP - e, y2 - e)
-    rect(cell, M1, x2 - TAP + e, y1 + e, x2 - e, y2 - e)
 
 
 def draw(layout):
