@@ -35,6 +35,7 @@ save @n.xdut.xcore.xota.xmsfr.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmsfr.nsg13_
 save @n.xdut.xcore.xota.xmsal.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmsal.nsg13_hv_nmos[vdss]
 save @n.xdut.xcore.xota.xmsar.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmsar.nsg13_hv_nmos[vdss]
 save @n.xdut.xboost.xnds.nsg13_hv_nmos[vds] @n.xdut.xboost.xnds.nsg13_hv_nmos[vdss]
+save @n.xdut.xboost.xnlb.nsg13_hv_nmos[vds] @n.xdut.xboost.xnlb.nsg13_hv_nmos[vdss]
 save @n.xdut.xcore.xota.xmcnl.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xmcnr.nsg13_hv_nmos[ids]
 save v(vout) v(xdut.xcore.replica)
 tran 50n 320u 0 200n
@@ -55,10 +56,11 @@ let xmsfr = @n.xdut.xcore.xota.xmsfr.nsg13_hv_nmos[vds] - @n.xdut.xcore.xota.xms
 let xmsal = @n.xdut.xcore.xota.xmsal.nsg13_hv_nmos[vds] - @n.xdut.xcore.xota.xmsal.nsg13_hv_nmos[vdss]
 let xmsar = @n.xdut.xcore.xota.xmsar.nsg13_hv_nmos[vds] - @n.xdut.xcore.xota.xmsar.nsg13_hv_nmos[vdss]
 let xnds = @n.xdut.xboost.xnds.nsg13_hv_nmos[vds] - @n.xdut.xboost.xnds.nsg13_hv_nmos[vdss]
+let xnlb = @n.xdut.xboost.xnlb.nsg13_hv_nmos[vds] - @n.xdut.xboost.xnlb.nsg13_hv_nmos[vdss]
 
 * least margin over the sweep, 40 us (settled, no load) to the end
 let worst = 1e30
-foreach dev xmll xmlr xmtf xmta xm1 xm2 xmls xprs xmcnl xmcnr xmsfl xmsfr xmsal xmsar xnds
+foreach dev xmll xmlr xmtf xmta xm1 xm2 xmls xprs xmcnl xmcnr xmsfl xmsfr xmsal xmsar xnds xnlb
 * A measure that fails keeps this value, and the row fails with it.
   let least = -1
   meas tran least min $dev from=40u to=320u

@@ -116,7 +116,7 @@ A third review read the whole regulator at transistor level as first built, with
      - At ff_hot and 10 uA the gate rests 0.37 V under VIN, so the OTA's PMOS loads and output cascode sit within 5 mV of Vdsat; the limiter's reference source and the boost's droop-path bias sink have no room either
      - Gain at light load
      - The OTA's output side is a plain PMOS mirror (no cascode above the gate); the OTA's PMOS bias units are four times as wide, in weak inversion, and the limiter stack lower; the boost's common gates take their gates from long diodes, so that their bias sinks sit 0.1 V or more over Vdsat
-     - Bench ``headroom`` (load swept from 0 to 1 mA, VIN 1.8, 2.1 and 2.4 V at every corner, schematic), row ``headroom``: least Vds over Vdsat 111.7 mV at tt, 63.6 at ss_cold (XMLS at 1.8 V), 108.9 at ff_hot. Met. Phase margin at 10 uA on the extracted core: 58.3, 60.3 and 59.2 deg (row ``phase_margin``).
+     - Bench ``headroom`` (load swept from 0 to 1 mA, VIN 1.8, 2.1 and 2.4 V at every corner, schematic), row ``headroom``: least Vds over Vdsat 111.7 mV at tt, 63.6 at ss_cold (XMLS at 1.8 V), 108.9 at ff_hot. Met. The bench reads the OTA's pair, tail, loads, cascodes, sinks and limiter reference and the boost's bias sinks XNDS, XPRS and XNLB; XNLB was added after the CI run, and a rerun of ``signoff run signoff/lomita_rail_op.toml`` gave the same figures (XNLB 126 mV or more). Phase margin at 10 uA on the extracted core: 58.3, 60.3 and 59.2 deg (row ``phase_margin``).
    * - R2
      - At ff_hot and 10 uA the replica's drain sits 0.23 V under vout, because the holding cascode's diode runs at fifty times its current density
      - Dropout, brown-out

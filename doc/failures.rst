@@ -257,55 +257,180 @@ from a 150 us transient in steps of 50 ns at most (``optran 0 0 0 50n 150u
 0``): a run of both loads takes 51 s at tt, and VOUT at the operating point
 reads 1.2002 V at tt and ss_cold and 1.2009 V at ff_hot (10 uA).
 
-Boost bias sinks in triode
---------------------------
-The common gates of the boost's droop and rise paths shared their gate bias
-with their own bias sinks, so each sink's Vds was one common gate's Vgs less
-its own: the droop path's sink XNDS sat 27 to 35 mV under Vdsat at every
-corner (``headroom``). Each common gate now takes its gate from a long diode
-of its own (1u/16u NMOS, 2u/16u PMOS) fed one bias unit, which sets it
-0.25 V above its sink's gate. XNDS keeps 109 mV or more over Vdsat
-(``headroom`` in the CI run).
+Overshoot when pd is released with VIN up (rows enable_peak, enable_settle)
+--------------------------------------------------------------------------
+With VIN settled and pd released, VOUT peaked at 1.612 V at
+sf_cold_high_vin and 1.504 V at fs_cold_high_vin with 10 uA, 1.546 and
+1.506 V with 1 mA, and 1.325 V at ff_hot with 10 uA (limit 1.32 V; runs:
+``enable`` at the seven corners, drawn core, boost as before). Seen in
+``enable`` at sf_cold_high_vin on the schematic core before it was drawn:
+for about 1.5 us after the release the OTA has no gain: its tail sources come up
+before its folding sinks, so the folding nodes sit at VIN, and fb, held by
+the input pair's gate capacitance to that tail, reads nothing like vout/2
+(0.52 to 0.58 V while VOUT rose from 0.6 to 1.6 V). In that time the boost
+alone moved the gate. Its fb-low sink, 40 units on ``ibias_b``, drew 72 uA
+while ``ibias_b`` overshot to 1.04 V, and 10 to 30 uA after it, until fb
+finally crossed vref + 19 mV; the droop path also fired once (55 uA for
+200 ns), because its common gate conducted on ``ibias_b`` before its PMOS
+dead-zone source had its bias. With the fb-low sink taken out alone the
+peak at sf_cold_high_vin fell to 1.201 V (run: ``enable``, schematic core
+before it was drawn). Fix: the fb-low sink now mirrors a soft-start diode
+of its own, a half-unit diode fed 0.125 uA from ``bias_p`` with 0.34 pF, so
+it takes about 3 us to turn on after the bias wakes, while the OTA alone
+pulls VOUT up at about 0.4 V/us; and the droop path's common gate sits on a
+node of its own that 0.25 uA ramps over 0.6 pF, so it wakes after its dead
+zone. Enable peak is now 1.200 to 1.216 V at the four mixed corners and
+1.204 to 1.213 V at tt, ss_cold and ff_hot; the enable settling is 4.0 to
+9.4 us (runs: ``enable``, drawn core, this boost). The soft start also
+delays the fb-low sink on the 10 us power-up ramp: power-up settling rises
+from 12.9 to 16.3 us at ss_cold, 10 uA (limit 20 us; ``powerup`` of the
+same runs).
 
-Line step: gate left behind by a falling VIN
+Attempts not kept (``enable`` at sf_cold_high_vin, 10 uA unless named;
+schematic core before it was drawn):
+
+1. fb-low sink on ``ibias_b`` through 1, 2 and 4 MOhm with 1 pF (ideal
+   parts, to size the delay): peak 1.214, 1.203 and 1.201 V; 1.254, 1.229
+   and 1.224 V at 1 mA. It showed that a delay near 2 us is enough; a
+   resistor of megohms is not kept.
+2. Soft-start diode without the 0.34 pF, the sink's own gate as its only
+   capacitance: 1.210 V there, but 1.306 V at ff_hot, 10 uA.
+3. The same with a full unit (0.25 uA) into a full-unit diode: 1.333 V, and
+   1.404 V at fs_cold_high_vin.
+4. 0.15 pF in place of 0.34 pF: 1.233 V at fs_cold_high_vin, 1 mA, and
+   power-up settling 15.4 us at ss_cold against 16.0 us: too little margin
+   on the peak for 0.6 us of settling.
+
+VOUT falls 230 to 270 mV on a fast line step (rows line_step_rise, line_step_fall)
+-----------------------------------------------------------------------------------
+With VIN stepped 1.8 to 2.4 V and back in 1 us at 1 mA, VOUT fell 235, 226
+and 268 mV at tt, ss_cold and ff_hot on the falling edge (limit 200 mV;
+runs: ``linestep``, drawn core, boost as before). The gate is held by Cc
+to vout, so it does not follow a falling VIN, and the pass device starves
+until the droop path sees VOUT fall. Fix: a line path in the boost, a
+1 pF capacitor from VIN into a second NMOS common gate with its own dead
+zone (0.25 uA bias against 0.5 uA), whose diode feeds the droop path's sink
+diode x4, so that a VIN fall faster than about 0.25 V/us pulls the gate down
+through the same x6 output. The fall is now 97, 80 and 132 mV at worst (tt,
+ss_cold and ff_hot); the rise is unchanged at 107, 89 and 132 mV (runs:
+``linestep``, drawn core, this boost). Small-signal the path sits in its dead
+zone: PSRR and phase margin are unchanged to 0.05 dB and 0.05 deg.
+
+Attempts not kept (``linestep`` at ff_hot; ``loadstep`` at tt, ss_cold,
+ff_hot; schematic core before it was drawn):
+
+1. Capacitor from VIN straight onto the droop path's common-gate source:
+   0.34, 0.66 and 1.0 pF gave a fall of 224, 166 and 109 mV at 1 mA, but
+   with 1.0 pF the load-step undershoot rose from 121 to 168 mV at tt and
+   from 135 to 188 mV at ff_hot, because the capacitor to VIN takes part of
+   the droop current away from the common gate.
+2. A second common gate with its drain on the droop path's own diode
+   (dead-zone source raised to four units): fall 105 mV at ff_hot, 1 mA,
+   but undershoot 130, 120 and 144 mV against 121, 110 and 135 mV, from the
+   larger drain node; with a 2u/0.5u common gate still 123, 112 and 137 mV.
+
+VOUT sags after a release to 10 uA (rows release_sag, release_recovery_light)
+-------------------------------------------------------------------------------
+After a 1 mA to 10 uA release VOUT peaked at 1.30 V, fell to 1.167, 1.166 and
+1.163 V at tt, ss_cold and ff_hot and stayed near 1.18 V, so it took 1772,
+1767 and 1848 ns to stay within 2% (limit 1000 ns; runs: ``release``, drawn
+core, boost as before). After the rise path's kick the fb-high slow path
+still sources 9 uA into the gate while VOUT is above vref + 19 mV, and the
+sourcing clamp, whose node the 83 nA reference discharges over 100 to
+200 ns, stops it only after the pass current has fallen to 2 to 5 uA,
+against the 16 to 19 uA that 10 uA of load and the divider need; the OTA
+at light load then brings the gate back over about 1 us. Fix: a 1:40 copy
+of the output sink diode (which carries the boost's sourcing current)
+discharges the clamp node beside the 83 nA reference, so the clamp's
+threshold rises while the boost sources and the sourcing tapers off before
+the gate passes the 10 uA level. Lowest VOUT is now 1.178 V at all three
+corners and recovery 802, 789 and 734 ns (runs: ``release``, drawn core,
+this boost); at 50 uA recovery is 322, 265 and 373 ns against 340, 246 and
+387 ns.
+
+Attempts not kept (``release`` at 10 uA; schematic core before it was
+drawn):
+
+1. A faster clamp, replica 1:20 (30 um) against two units: lowest VOUT
+   1.181 V, recovery 690 to 811 ns, but the light-load phase margin fell
+   from 58.1 to 57.2 deg at tt (60.0 to 59.1 at ss_cold), from the replica's
+   gate on the pass gate. Replica 1:40 against one unit: recovery 1467 ns at
+   ff_hot, where VOUT sagged to 1.1767 V, just outside the 2% band.
+2. Clamp threshold raised to 15 and 20 uA (1:30 replica): lowest VOUT 1.178
+   to 1.188 V, recovery 850 to 985 ns, because VOUT then leaves the peak
+   more slowly.
+3. fb-high sink halved (three units): 1.174 V and 1582 to 1647 ns.
+4. A 0.006 to 0.1 pF capacitor on the fb-high decision, to delay the slow
+   path after the kick: 1.181 to 1.187 V and 760 ns with 0.1 pF, but the
+   line-step rise at ff_hot, 10 uA went from 134 to 201 mV (168 mV with
+   0.04 pF); with 0.006 pF recovery was 1534 to 1724 ns again.
+
+Boost bias devices at the edge of saturation
 --------------------------------------------
-With VIN stepped from 2.4 to 1.8 V in 1 us at 1 mA, the gate stayed where it
-was, the pass device lost 0.6 V of Vsg and VOUT fell 239 mV at tt and
-268 mV at ff_hot (first runs of ``linestep`` on the former boost; limit
-200 mV). A line path now couples VIN through 1 pF into a common-gate NMOS
-with a dead zone of twice its 0.25 uA bias, and its mirror drives the droop
-path's sink, so a falling VIN pulls the gate down with it. The fall is
-97 mV at tt, 80 mV at ss_cold and 132 mV at ff_hot, the worst of 10 uA and
-1 mA (CI run).
+The droop path's bias sink XNDS sat in triode (Vds - Vdsat -26 to -29 mV
+at tt, ss_cold and ff_hot) and the rise path's bias source XPRS had 7 to
+13 mV, because each common gate shared its gate with the unit diode, so its
+source sat only 0.14 to 0.18 V from the rail. Each common gate now has a
+diode of its own, 1u/16u (NMOS) and 2u/16u (PMOS) at 0.25 uA, 0.25 V above
+the unit's: XNDS keeps 111 to 122 mV, XPRS 147 to 167 mV and the line path's
+sink 126 to 146 mV, settled at 0, 10 uA and 1 mA at the three corners
+(operating points from a settled transient of the regulator with the drawn
+core).
 
-Sag after a release to 10 uA
-----------------------------
-After a 1 mA release to 10 uA the rise path kept sourcing into the gate past
-the 10 uA level, VOUT fell to 1.164 to 1.168 V after its peak and took 1754
-to 1861 ns to return within 2% (first runs of ``release`` on the former
-boost). The sourcing clamp now also takes a 1:40 copy of the vout sink's
-current, which raises its threshold while the boost sources, so sourcing
-tapers off before the gate passes the 10 uA level. The lowest VOUT after the
-peak is 1.178 V and the recovery 734 to 802 ns at the three corners (CI
-run). At five crossings of the ranges the recovery still takes 1205 to
-1801 ns (``make crossings``); no attempt at those cases is recorded yet, and
-they stand in the pending list.
+Undershoot stretch goal (row undershoot_stretch), attempts
+----------------------------------------------------------
+Undershoot on the 50 uA to 1 mA step is 118.6, 107.4 and 132.6 mV at tt,
+ss_cold and ff_hot with the boost above (stretch 120 mV). Three attempts on
+the droop path, each from that boost (runs: ``loadstep``, drawn core):
 
-Overshoot when pd is released with VIN up
------------------------------------------
-Released with VIN already settled, the OTA and the boost's fb-low sink (10 uA)
-pulled the gate down at once, VOUT rose faster than fb could follow across
-the divider, and VOUT peaked at 1.337 V at ff_hot, 1.492 V at fs, 2.4 V,
--40 C and 1.608 V at sf, 2.4 V, -40 C (first runs of ``enable``; limit
-1.32 V). The fb-low sink now takes its gate from a diode with 0.34 pF that
-one half bias unit charges over about 3 us, so the sink comes on after VOUT
-has first risen. The peak is 1.208, 1.213 and 1.205 V at tt, ss_cold and
-ff_hot and 1.216 V at worst over the eight crossings, and power-up settling
-on the 10 us ramp stays within 16.3 us (CI run and ``make crossings``).
+1. Droop capacitor 1.0 to 1.3 pF (30u x 30u): 115.3, 104.0 and 129.5 mV;
+   recovery 356.7, 319.3 and 370.2 ns against 337.6, 311.7 and 378.9 ns.
+   Misses at ff_hot and slows recovery; not kept.
+2. Droop output x6 to x8 (XND2 sixteen fingers): 117.8, 106.6 and
+   131.1 mV; recovery 352.7, 319.4 and 373.6 ns. Misses at ff_hot; not
+   kept.
+3. Common-gate bias doubled to 1 uA (XNDS four units) with the dead-zone
+   source at five units, the same 0.25 uA dead zone: 107.6, 98.9 and
+   118.3 mV, met at all three. Burst drops fall by up to 38 mV, but
+   load-step recovery rises by 7, 3 and 1 ns (344.5, 314.8 and 379.6 ns),
+   three burst cases rise by 2 to 3 mV (at most 116.8 mV against 114.9 mV),
+   the line step moves by under 1 mV, and the bias current rises by
+   0.5 uA (not run on the quiescent bench). Not kept, because rows other than the stretch get worse by those
+   amounts.
 
-Undershoot stretch goal (120 mV), open
---------------------------------------
-The stretch row gates nothing and is missed at ff_hot: 133 mV on the
-extracted core (CI run), 119 mV at tt and 107 mV at ss_cold. No attempt at
-it is recorded in this round; the three attempts that the row asks for are
-still to be made and written here.
+Side effects of the boost changes above
+---------------------------------------
+From the same runs (drawn core, boost before and after): the load-step
+recovery rises from 373.4 to 378.9 ns at ff_hot (331 to 338 ns at tt); the
+release recovery at 50 uA from 246.8 to 266.8 ns at ss_cold, from the fb-low
+sink on its own diode (240.6 ns with it back on ``ibias_b``), while it falls
+at tt and ff_hot (339 to 321 and 389 to 373 ns); power-up settling rises
+from 12.9 to 16.3 us at ss_cold, 10 uA, from the soft start; and the VIN
+current with pd high after operation rises from 0.108 to 0.149 uA at
+ff_hot, from the 3.5 more PMOS units on ``bias_p``, which leak in
+power-down. Every other row of the regulator's benches stays or improves.
+
+Light-load release recovery at the crossings (pending row release_recovery_light_crossings), attempts
+----------------------------------------------------------------------------------------------------
+After a 1 mA release to 10 uA, VOUT returns within 2% in 1801, 1779, 1681,
+1386 and 1205 ns at sf_hot_low_vin, fs_hot_low_vin, ff_hot_low_vin,
+ss_cold_fast_passives and ff_hot_slow_passives, and its lowest point is
+1.173, 1.173, 1.175, 1.161 and 1.191 V (runs: ``release`` at 10 uA, drawn
+core). At ss_cold_fast_passives the clamp has already stopped the boost's
+sourcing 200 ns after the release; the gate still ends 95 mV above its
+light-load level because the OTA itself drives it up while VOUT is above
+1.2 V, and at 10 uA the OTA takes about 1 us to bring it back, so VOUT sags
+below the 2% band (and to 1 mV above the 1.16 V floor of ``release_sag``).
+The boost's clamp cannot reach this part of the overshoot. Attempts, same
+runs:
+
+1. Clamp taper doubled (1:20 of the output sink diode, 1u/5u): 1879, 902,
+   878, 1454 and 1423 ns; 899 ns at tt.
+2. The same with the clamp's replica at 1:20 against two units: 1846, 858,
+   828, 1399 and 1305 ns, lowest VOUT 1.157 V at ss_cold_fast_passives, with
+   the 0.9 deg loss of light-load phase margin that this replica costs.
+
+Neither is kept. The sag is set by how fast the loop at 10 uA brings the
+gate back after the OTA has turned the pass device off; a fix belongs with
+the OTA's light-load slewing or with a return path that stops the gate at
+the light-load level while VOUT is still high.

@@ -55,7 +55,7 @@ The figures below come from one whole CI run of this tree (`.ci/run` on a clean 
 | VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
 | Phase margin, 10 uA / 1 mA | 45 deg min | 58.3 / 97.0 | 60.3 / 103.0 | 59.2 / 88.0 | extracted | met |
 | Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 119 | 107 | 133 | extracted | met |
-| Undershoot, stretch goal | 120 mV max | 119 | 107 | 133 | extracted | missed at ff_hot (stretch) |
+| Undershoot, stretch goal | 120 mV max | 119 | 107 | 133 | extracted | missed at ff_hot (stretch); three attempts in the design failures |
 | Recovery after the step | 1000 ns max | 338 | 312 | 379 | extracted | met |
 | PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.5 | extracted | met |
 | Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 12.0 / 10.7 | 16.3 / 15.0 | 10.7 / 9.7 | extracted | met |
