@@ -11,7 +11,7 @@ import ldo_divider  # noqa: E402
 import ldo_miller  # noqa: E402
 import ldo_ota  # noqa: E402
 import ldo_pass  # noqa: E402
-from kit import M1, M2, M3, M4, TM1, rect, via_stack, pin, new_layout, write  # noqa: E402
+from kit import M2, M3, M4, TM1, rect, via_stack, pin, new_layout, write  # noqa: E402
 
 COLUMN = 12.6             # routing column between the OTA and the pass device
 GAP = 3.0                 # space between blocks
@@ -157,11 +157,10 @@ def draw(layout):
     rect(core, M3, vx[0], cc_vss[1], vx[1], SPINE[1])
     rect(core, M3, vx[0], cc_vss[1], cc_vss[2], cc_vss[3])
     via_stack(core, *cc_vss, M2, M3)
-    ring = (pass_x + pass_box.right - 0.95, pass_x + pass_box.right - 0.11)
-    ring_y = (pass_y + 5.0, pass_y + 10.0)
-    via_stack(core, ring[0], ring_y[0], ring[1], ring_y[1], M1, M3)
-    rect(core, M3, ring[0], SPINE[0], ring[1], ring_y[1])
-    via_stack(core, ring[0], SPINE[0], ring[1], SPINE[1], M3, M4)
+    ring = box(pass_at, "vss")
+    via_stack(core, *ring, M2, M3)
+    rect(core, M3, ring[0], SPINE[0], ring[2], ring[3])
+    via_stack(core, ring[0], SPINE[0], ring[2], SPINE[1], M3, M4)
     pin(core, M4, OTA_VSS_DROP[0], SPINE[0], OTA_VSS_DROP[1], SPINE[1], "vss")
 
     # vin: TopMetal1 from the OTA's top bar to the pass device's top bar

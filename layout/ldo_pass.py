@@ -129,9 +129,10 @@ def draw(layout):
     via_stack(cell, px1, ry - 0.5, px1 + 1.5, ry + 0.5, M3, M4)
     pins["replica"] = (M3, pin(cell, M3, px1, ry - 0.5, px1 + 1.0, ry + 0.5, "replica"))
 
-    # vss: corner pad
-    via_stack(cell, px1 + 0.08, py1 + 0.08, px1 + TAP - 0.08, py1 + TAP - 0.08, M1, M2)
-    pins["vss"] = (M2, pin(cell, M2, px1 + 0.08, py1 + 0.08, px1 + TAP - 0.08, py1 + TAP - 0.08, "vss"))
+    # vss: pad on the ring's right side, clear of the vout bar and the gate pins
+    vss = (px2 - TAP + 0.08, 5.0, px2 - 0.08, 10.0)
+    via_stack(cell, *vss, M1, M2)
+    pins["vss"] = (M2, pin(cell, M2, *vss, "vss"))
     return cell, pins
 
 
