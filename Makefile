@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test signoff sim netlists layout rules layout-png crossings clean
+.PHONY: all run test signoff sim netlists layout rules layout-png datasheet crossings clean
 
 all: test
 
@@ -40,6 +40,12 @@ rules: layout
 # Picture of the drawn core for the documents
 layout-png: layout
 	python3 scripts/plot_layout.py build/gds/ldo_core.gds --cell ldo_core -o doc/ldo_core_layout.png
+
+# Curves and results table of the datasheet, from a whole sign-off run of the regulator
+RUN ?= build/signoff/lomita_rail
+datasheet: $(PYTHON)
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) -o doc/plots
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv -o doc/datasheet_results.rst
 
 # Whole sign-off run of every configuration
 signoff: layout

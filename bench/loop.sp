@@ -55,5 +55,9 @@ if f180 > 0
   let gm_db = -gain_f180
   echo "gm_db = $&gm_db"
 end
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata loop.dat gain_db phase_deg
 .endc
 .end

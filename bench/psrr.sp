@@ -32,5 +32,9 @@ echo "psrr_db = $&psrr_db"
 echo "psrr_dc_db = $&rejection_low"
 echo "psrr_1meg_db = $&rejection_1meg"
 echo "psrr_min_db = $&rejection_worst"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata psrr.dat rejection_db
 .endc
 .end

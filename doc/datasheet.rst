@@ -1,0 +1,182 @@
+LOMITA-RAIL datasheet
+=====================
+
+LOMITA-RAIL is a capless low-dropout regulator in IHP SG13G2. It turns a VIN
+of 1.8 to 2.4 V into a 1.2 V rail for a sensor readout that draws 10 uA to
+1 mA, from -40 to 105 C. You need no external part: the 100 pF at the output
+is MIM capacitance on the chip. Every device is thick-oxide (sg13_hv), because
+the whole circuit runs from VIN. VOUT is twice the reference at vref.
+
+The loop is compensated by Miller pole splitting: a 10 pF capacitor with a
+4 kOhm nulling resistor runs from the output to the pass gate, so the gate is
+the dominant pole and the output pole (pass gm over 100 pF) lies above unity
+gain. A folded-cascode OTA with a PMOS input pair drives the gate; its tail and
+folding sinks grow with a 1:240 replica of the pass current, so the loop is slow
+and stable at 10 uA and fast at 1 mA. A transient boost adds current on the
+gate during a droop or a release and while the output is far from regulation,
+and is off inside a dead zone around it. A self-biased mirror with its own
+start-up device biases the OTA, and its ``ready`` signal holds the gate high
+until the bias runs and VIN has passed a supply check.
+
+Pins
+----
+
+=====  =========  =================================================================
+Pin    Direction  Function
+=====  =========  =================================================================
+vin    supply     1.8 to 2.4 V
+vout   output     1.2 V, 10 uA to 1 mA
+vref   input      0.6 V reference, high impedance (gates only)
+pd     input      power-down, active high, from 1.2 V logic (1.08 to 1.32 V high)
+vss    ground
+=====  =========  =================================================================
+
+Operating conditions
+--------------------
+
+=====================  ====================  ===================================
+Condition              Range                 Corners of the sign-off
+=====================  ====================  ===================================
+VIN                    1.8 to 2.4 V          2.1 V (tt), 1.8 V (ss_cold),
+                                             2.4 V (ff_hot)
+Temperature            -40 to 105 C          27 C (tt), -40 C (ss_cold),
+                                             105 C (ff_hot)
+Load current           10 uA to 1 mA         10 uA, 50 uA and 1 mA, with steps
+                                             and releases between them
+vref                   0.6 V                 0.6 V through 10 kOhm
+pd high level          1.08 to 1.32 V        1.2 V (tt), 1.08 V (ss_cold),
+                                             1.32 V (ff_hot)
+=====================  ====================  ===================================
+
+The three corners of the sign-off pair slow devices with low VIN, cold and
+slow passives (ss_cold: ss, resistors and capacitors wcs) and fast devices with
+high VIN, heat and fast passives (ff_hot: ff, bcs). The figures below hold at
+those corners.
+
+How you connect it
+------------------
+
+vin
+  Connect your supply. The benches feed VIN through 0.5 Ohm with 100 pF of pad
+  and bond capacitance, and the figures below hold for such a supply.
+
+vref
+  Drive it with 0.6 V from your reference. The pin reaches only gates, so your
+  reference may sit behind a resistance: the benches drive it through 10 kOhm.
+  VOUT is 2 x VREF, so an error of your reference appears twice at VOUT; the
+  VOUT rows below take vref at exactly 0.6 V.
+
+pd
+  Drive it from 1.2 V logic. High (1.08 to 1.32 V) powers the regulator down;
+  0 V lets it run. A level shifter in the bias block takes pd into the VIN
+  domain. The benches drive pd with 1 ns edges.
+
+vout
+  Connect your load and nothing else. The 100 pF output capacitance is on the
+  chip, and the loop is compensated for it. A capacitor that you add at vout
+  lowers the output pole, which the compensation places above unity gain; no
+  run covers that case.
+
+vss
+  Connect ground.
+
+Electrical characteristics
+--------------------------
+
+The table holds the worst value of each figure at each corner of the last
+whole sign-off run of ``signoff/lomita_rail.toml`` (``signoff run``); the
+comment at the head of the generated table names the run's folder.
+Every bench of that run simulates the transistors, with the drawn core
+(``ldo_core``: the OTA, the pass device, the Miller network and the divider)
+extracted with its wiring capacitance, and the bias, boost and output
+capacitor as schematics. A figure taken at 10 uA and 1 mA, or over several
+steps, shows the worse of them. The quiescent current is simulated at tt
+alone, where the specification sets it. You regenerate the table and the
+curves from a new whole run with ``make datasheet`` (``RUN`` names the run
+folder).
+
+.. include:: datasheet_results.rst
+
+Typical curves
+--------------
+
+The curves are drawn by ``scripts/plot_datasheet.py`` from the waveforms that
+the benches write into their run folders. The load-step, power-up and release
+curves come from the same whole sign-off run as the table. The loop-gain and
+supply-rejection curves come from single-bench runs (``signoff sim``) of the
+same tree, benches and corners, because that whole run predates their
+waveform files; the phase margins and PSRR at 10 kHz of those runs equal the
+table's to the printed digits.
+
+.. image:: plots/loadstep.png
+
+Load step from 50 uA to 1 mA and back, 10 ns edges: bench ``loadstep`` at tt, ss_cold and ff_hot.
+
+.. image:: plots/loop.png
+
+Loop gain and phase at 10 uA and 1 mA, loop broken between vout and sense: bench ``loop`` at tt.
+
+.. image:: plots/psrr.png
+
+Supply rejection from VIN to VOUT at 1 mA: bench ``psrr`` at tt, ss_cold and ff_hot.
+
+.. image:: plots/powerup.png
+
+VOUT on a 10 us VIN ramp from 0 V with pd low, 10 uA and 1 mA: bench ``powerup`` at tt, ss_cold and ff_hot.
+
+.. image:: plots/release.png
+
+VOUT after a 1 mA load is released to 10 uA and to 50 uA, 10 ns edge: bench ``release`` at tt.
+
+Special cases
+-------------
+
+Power-down current
+  With pd high the bias mirror is off and the regulator draws the VIN current
+  in the rows "VIN current with pd high": once before pd is first released,
+  and once 60 us after pd is asserted again following operation at 10 uA and
+  1 mA (bench ``function``). VOUT then stays in the rows "VOUT with pd high"
+  with a 10 uA load.
+
+Start-up with pd held
+  You may ramp VIN with pd high and release pd later. In the bench ``enable``
+  VIN ramps over 10 us while pd is held high, and pd is released 20 us after
+  VIN has reached its level. The rows "Settling after the release of pd" and
+  "Peak after the release of pd" give the result at 10 uA and 1 mA. The
+  boost's sink that pulls the gate down when VOUT is low is soft-started over
+  about 3 us after the release, so that VOUT does not overshoot while the
+  divider's node trails the output. At the release the OTA's tail comes up
+  before its folding sinks, so the OTA has no gain for a short while; the
+  boost's soft start holds VOUT in that time, but the OTA's own order of
+  start-up is not mended.
+
+Power-up with pd low
+  If you tie pd low, the regulator starts with VIN. The bias is ready at the
+  VIN of the row "VIN at which the bias is ready", and VOUT settles and peaks
+  as the rows "Settling on a 10 us VIN ramp" and "Peak on a 10 us VIN ramp"
+  give (bench ``powerup``, curves above).
+
+Brown-out
+  When VIN dips below VOUT's level, VOUT follows it down, and it returns to
+  regulation when VIN comes back. In the bench ``brownout`` VIN ramps over
+  1 ms to its level with a 10 uA load, dips to 1.15 V in 10 us, stays there
+  for 100 us and returns in 10 us. The rows "VOUT after a 1 ms VIN ramp and
+  after a dip to 1.15 V" and "Peak over the brown-out" give the result.
+  ``ready`` needs both the bias current and VIN above a supply check, so it
+  falls in the dip and holds the pass gate high until the bias runs again.
+  At the crossing of fast devices, 2.4 V, 105 C and slow passives ``ready``
+  falls only near the bottom of the dip, so a shallower dip is not covered
+  there.
+
+Light-load release across the ranges
+  The corners above pair their extremes. At crossings of them (slow devices
+  with high VIN, fast devices with low VIN, and others), the recovery after a
+  1 mA load is released to 10 uA is longer than 1000 ns at five of the eight
+  crossings in the last run of ``make crossings`` (``sweeps/crossings.toml``);
+  the section Crossings of the project's overview lists them. If your load
+  falls from 1 mA to 10 uA, allow for that.
+
+Verilog-A model
+---------------
+
+The Verilog-A macromodel of LOMITA-RAIL is described in its own section, to come.
