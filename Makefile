@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test signoff sim netlists layout rules layout-png datasheet crossings clean
+.PHONY: all run test signoff sim netlists layout rules layout-png datasheet model records crossings clean
 
 all: test
 
@@ -29,6 +29,11 @@ test: $(PYTHON)
 netlists:
 	python3 ip/ldo_cout.py
 
+# Compile the Verilog-A macromodel: build/model/lomita_rail.osdi
+model:
+	mkdir -p build/model
+	openvaf model/lomita_rail.va -o build/model/lomita_rail.osdi
+
 # Draw the core: build/gds/ldo_core.gds
 layout:
 	python3 layout/ldo_core.py
@@ -46,6 +51,11 @@ RUN ?= build/signoff/lomita_rail
 datasheet: $(PYTHON)
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) -o doc/plots
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv -o doc/datasheet_results.rst
+
+# Records of the macromodel fitted at each corner of a whole sign-off run: regulation, PSRR
+# and output impedance against frequency (doc/model_records.rst, doc/plots/model_spectra.png)
+records: model $(PYTHON)
+	$(PYTHON) scripts/model_records.py $(RUN)
 
 # Whole sign-off run of every configuration
 signoff: layout

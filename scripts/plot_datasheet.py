@@ -116,7 +116,36 @@ def psrr(spec):
     return figure
 
 
-PLOTS = {"loadstep": load_step, "loop": loop, "psrr": psrr, "powerup": power_up, "release": release}
+def model_step(spec):
+    """The model bench's two runs at tt: the macromodel and the transistors under one stimulus."""
+    folder = spec / "model" / "tt"
+    cells = folder / "cells.spice"
+    if not cells.is_file() or "ldo_core, extracted" not in cells.read_text():
+        raise MeasureError(f"{cells} does not hold the extracted core")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name, label in (("reference_step", "transistors, extracted core"), ("model_step", "macromodel fitted at tt")):
+        path = folder / f"{name}.dat"
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+        columns = read_wrdata(path)
+        if list(columns) != ["time", "v(vout)", "v(vin)"]:
+            raise MeasureError(f"{path}: columns {' '.join(columns)}, expected time v(vout) v(vin)")
+        time, vout = np.array(columns["time"]), np.array(columns["v(vout)"])
+        if not time[0] <= 49.5e-6 < 52e-6 <= time[-1]:
+            raise MeasureError(f"{path}: runs {time[0]:g} to {time[-1]:g}, needs 4.95e-05 to 5.2e-05")
+        keep = (time >= 49.5e-6) & (time <= 52e-6)
+        axes.plot((time[keep] - 50e-6) * 1e6, vout[keep], linewidth=1, label=label)
+    axes.set(title=f"Load step 50 uA to 1 mA at 0 us, 10 ns edge, {CORNERS['tt']}", xlabel="Time from the step (us)",
+             ylabel="VOUT (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    footnote(figure, "Model bench of the sign-off run: the macromodel against the transistors")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
+PLOTS = {"loadstep": load_step, "loop": loop, "psrr": psrr, "powerup": power_up, "release": release,
+         "model_step": model_step}
 
 
 def main(argv=None):

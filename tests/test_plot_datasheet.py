@@ -13,12 +13,12 @@ from measure import MeasureError  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "plot_datasheet.py"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-PLOTS = ("loadstep", "loop", "psrr", "powerup", "release")
+PLOTS = ("loadstep", "loop", "psrr", "powerup", "release", "model_step")
 
 
 def write(folder, name, columns):
     """A wrdata file as ngspice writes it, with a cells.spice of the extracted core beside it."""
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     lines = [" " + " ".join(columns)]
     lines += [" " + " ".join(f"{v:.9e}" for v in row) for row in zip(*columns.values())]
     (folder / name).write_text("\n".join(lines) + "\n")
@@ -45,6 +45,8 @@ def fake_run(tmp_path):
                "phase_deg": -np.degrees(np.arctan(frequency))})
     for load in ("1e-05", "5e-05"):
         write(spec / "release" / f"tt_ilow_{load}", "release.dat", transient(66e-6, 60e-6))
+    for name in ("model_step.dat", "reference_step.dat"):
+        write(spec / "model" / "tt", name, dict(transient(100e-6, 50e-6), **{"v(vin)": np.full(201, 2.1)}))
     return tmp_path / "run"
 
 
@@ -120,3 +122,13 @@ def test_read_window_outside_run_fails(tmp_path):
     spec = fake_run(tmp_path) / "spec"
     with pytest.raises(MeasureError):
         plot_datasheet.read(spec, "loadstep", "tt", ["time", "v(vout)"], 0, 70e-6)
+
+
+def test_the_model_plot_needs_both_runs_of_the_model_bench(tmp_path):
+    folder = fake_run(tmp_path)
+    (folder / "spec" / "model" / "tt" / "reference_step.dat").unlink()
+    result = run(folder, tmp_path / "plots")
+    assert result.returncode == 1
+    assert "reference_step.dat is missing" in result.stderr
+    assert not (tmp_path / "plots").exists()
+
