@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all run test signoff sim netlists layout rules layout-png datasheet model records crossings clean
+.PHONY: all run test signoff sim netlists layout rules layout-png datasheet model records cards crossings clean
 
 all: test
 
@@ -56,6 +56,14 @@ datasheet: $(PYTHON)
 # and output impedance against frequency (doc/model_records.rst, doc/plots/model_spectra.png)
 records: model $(PYTHON)
 	$(PYTHON) scripts/model_records.py $(RUN)
+
+# The fitted model cards of a whole sign-off run, for the datasheet's users
+cards:
+	mkdir -p model/cards
+	for corner in tt ss_cold ff_hot; do \
+	  { echo "* Copied by make cards from $(RUN)/spec/model/$$corner/model.spice"; \
+	    cat $(RUN)/spec/model/$$corner/model.spice; } > model/cards/lomita_rail_$$corner.spice || exit 1; \
+	done
 
 # Whole sign-off run of every configuration
 signoff: layout

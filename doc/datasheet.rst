@@ -179,4 +179,92 @@ Light-load release across the ranges
 Verilog-A model
 ---------------
 
-The Verilog-A macromodel of LOMITA-RAIL is described in its own section, to come.
+``model/lomita_rail.va`` is a macromodel of the whole regulator for your
+system simulations. It carries line and load regulation, loop gain, PSRR and
+output impedance against frequency, and the load-step response. You compile
+it with OpenVAF (``make model`` writes ``build/model/lomita_rail.osdi``), load
+it in ngspice with ``osdi build/model/lomita_rail.osdi`` in your
+``.spiceinit``, and place it with a fitted ``.model`` card::
+
+    .include lomita_rail_tt.spice
+    NLDO vin vout vout vref pd 0 lomita_rail_fit
+
+The ports are ``vin vout sense vref pd vss``. Tie ``sense`` to ``vout`` as the
+regulator does; it is a port so that you can break the loop at the divider's
+top, as the loop bench does. Simulate at the corner's temperature
+(``.temp``), because the pass device's law takes its thermal voltage from it.
+
+What it holds, block by block:
+
+=================  ============================================================
+Block              Model
+=================  ============================================================
+Divider            Two resistors, the feed-forward capacitor across the upper
+                   one, the OTA's input capacitance on fb
+OTA                Transconductance gm (fb - vref - vos) after one pole, clipped
+                   at its slew currents into and out of the gate; gm, vos and
+                   the output conductance grow linearly with the pass current
+                   (the adaptive tail), the slew currents as a + b I / (I + knee);
+                   a conductance from the gate to VIN less the gate's quiescent
+                   Vsg; a feed from VIN at fixed Vsg
+Pass device        One EKV expression, I = Is (F(Vsg - Vt) - F(Vsg - Vt - n Vsd))
+                   (1 + lambda (Vsd - Vsd0)), F(x) = ln^2(1 + exp(x / 2 n UT)),
+                   with Cgs to VIN and Cgd to vout
+Miller network     Cc in series with Rz from the gate to vout
+Output             The capacitor array and the core's own capacitance on vout
+Boost              Droop and rise detectors: a coupling capacitor into a common
+                   gate that returns as ib exp(dV / n UT); current above the
+                   dead zone first swings the detector's drain by 0.5 V, then is
+                   mirrored k times, limited, and lags through two mirrors. The
+                   slow path's comparators on fb at their fitted thresholds,
+                   with two lags; the sourcing clamp below its pass current;
+                   the boost's current from the gate at rest
+Supply             VIN current beside the pass device, linear in the pass
+                   current; pd switches the OTA and boost off and pulls the gate
+                   to VIN
+=================  ============================================================
+
+Every parameter comes from block simulations of the transistors at the same
+corner, which the sign-off's ``model`` bench runs each time
+(``scripts/model_bench.py``): the pass device's Id against Vsg from 0.2 to
+1.15 V at two drain voltages; the OTA's saturated currents at the 10 uA,
+50 uA and 1 mA gate levels; small-signal runs of the drawn core at 10 uA and
+1 mA with vout and the gate held (from sense: the divider and gm against
+frequency; from the gate: its admittance, which gives the output conductance,
+Cc, Rz and the gate capacitance; from vout and from VIN at 1 mA); ramps of
+vout at 1 to 8 mV/ns and slow ramps into the boost with the gate held; and the
+capacitor array's capacitance. ``scripts/model_fit.py`` holds the fits. The
+bench then simulates the fitted model and the transistors (drawn core
+extracted) under one stimulus and prints both.
+
+The cards ``model/cards/lomita_rail_tt.spice``, ``_ss_cold`` and
+``_ff_hot`` are the fits of the last whole sign-off run, copied by
+``make cards``; each names its run.
+
+How close it comes to the transistors, and the long records of the model
+(``make records``, from the same run's fits):
+
+.. include:: model_records.rst
+
+.. image:: plots/model_step.png
+
+The load step of the model bench at tt: the macromodel against the
+transistors with the extracted core, under one stimulus.
+
+.. image:: plots/model_spectra.png
+
+PSRR at 10 uA and 1 mA and output impedance at 1 mA of the macromodel fitted
+at each corner (``make records``).
+
+What it does not hold:
+
+- The undershoot is the figure that the model is held to (15% at tt, row
+  ``model_undershoot``). The recovery after the step is shorter in the model
+  than in the transistors (see the table above): in the transistors the gate
+  settles near its 1 mA level and VOUT creeps back, while in the model the
+  slow path's sink takes the gate a few millivolts past it.
+- Start-up, the bias block's dynamics and ``ready`` are not modelled: pd only
+  switches the model on and off.
+- The boost's line path, which acts only when VIN falls faster than about
+  0.5 V/us, is left out; so are mismatch, noise and the temperature
+  dependence within one card (each card holds at its corner's temperature).

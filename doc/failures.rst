@@ -434,3 +434,56 @@ Neither is kept. The sag is set by how fast the loop at 10 uA brings the
 gate back after the OTA has turned the pass device off; a fix belongs with
 the OTA's light-load slewing or with a return path that stops the gate at
 the light-load level while VOUT is still high.
+
+Model: the boost's detectors fitted with one lag
+------------------------------------------------
+The first detector model was the coupling capacitor into an exponential
+common gate, a dead zone and one lag. Fitted to the five droop ramps
+(0.5 to 8 mV/ns) of the boost's fit deck over 450 ns, it ran to the ends of
+its ranges (lag 30 ns, slope factor 0.02 V) and missed the gate current by
+5.5 to 7.7 uA rms: the transistors give nothing until the droop has fallen
+60 to 100 mV and then jump to 95 uA within 3 ns at 8 mV/ns. Probing the
+boost showed why: the common gate's drain must first swing about 0.7 V off
+VIN, and then the sink mirror's gate from 0.3 to 0.7 V, before current
+reaches the pass gate. The model now charges a drain node by the current
+above the dead zone until it has swung 0.5 V, and lags through two mirrors;
+the fit counts each ramp only until 60 ns after it ends, before the slow
+path acts, and keeps the dead zone above the bias. The droop fit misses by
+3.3 uA rms and the rise fit by 0.7 uA rms at tt (``model`` bench).
+
+Model: slow-path thresholds read at the end of their ramp
+---------------------------------------------------------
+The first threshold ramps of the boost's fit deck took vout 40 mV from
+1.2 V, so fb reached only 20 mV from vref, where the comparators (21 mV at
+tt) had not yet switched; the fit read a threshold of 6 uV and the slow
+path then acted in the model from the first millivolt of every droop. The
+ramps now go 60 mV each way.
+
+Model: the OTA's slew currents at fixed gate levels
+----------------------------------------------------
+The slew currents were first read with the gate at fixed Vsg of 0.5, 0.65
+and 0.85 V. At ff_hot the pass device already carries 154 uA at 0.5 V, so
+the three points lay in the flat part of the curve, out of order, and no
+knee passed through them (``model`` at ff_hot ended with an error). The pass
+sweep now starts at Vsg 0.2 V, and a second deck steps vref at the 10 uA,
+50 uA and 1 mA gate levels that the pass device's fit gives.
+
+Model: no operating point for the small-signal deck
+---------------------------------------------------
+With ideal current loads and the detectors' drain nodes held only by their
+capacitance, the model's operating point failed (singular matrix, VOUT read
+220 V). The loads are now the benches' current sinks with compliance, the
+deck sets nodesets at 1.2 V, and each drain node has 1 nS to ground, which
+holds it at rest and adds a 24 us time constant that no step reaches.
+
+Model: the planted fault on Rz
+------------------------------
+The first choice for the fault that moves a figure of the model was Rz
+shorted, to be caught on the model's phase margin. With Rz at 1 Ohm in the
+tt card the model's phase margin at 10 uA only falls from 59.6 to 56.6 deg
+(at 1 mA from 104.3 to 77.4 deg): at 10 uA unity gain lies at 218 kHz, far
+below the zero. Rz is also inside the drawn core. The fault is instead the
+droop mirror draining vout (``droop_sink_on_vout``): the fitted model's
+undershoot moves from 113 to 180 mV and the transistors' from 119 to
+235 mV, so the model misses them by 23% and ``model_undershoot`` fails
+(``signoff sim`` of the model bench at tt on a patched copy).

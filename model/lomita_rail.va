@@ -26,6 +26,7 @@ module lomita_rail(vin, vout, sense, vref, pd, vss);
 
     // OTA: i = gm (fb - vref - vos) after one pole, clipped at the slew currents,
     // plus gout (vsg - vsgq) and gps (vin - vin0); gm, vos and gout grow linearly with the pass current
+    // (gout held at a tenth of gout0 or more)
     parameter real gm0 = 30e-6 from (0:inf);
     parameter real gm1 = 0.0;
     parameter real vos0 = 0.0;
@@ -90,6 +91,7 @@ module lomita_rail(vin, vout, sense, vref, pd, vss);
     parameter real vthi = 19e-3;
     parameter real ishi = 9e-6 from [0:inf);
     parameter real ts = 0.3e-6 from (0:inf);
+    parameter real ileak = 0.0;                   // the boost's current from the gate at rest
 
     // Supply and power-down
     parameter real iq0 = 20e-6 from [0:inf);      // VIN current beside the pass device
@@ -129,7 +131,7 @@ module lomita_rail(vin, vout, sense, vref, pd, vss);
         // OTA
         gm = gm0 + gm1 * ion;
         vos = vos0 + vos1 * ion;
-        gout = gout0 + gout1 * ion;
+        gout = max(gout0 + gout1 * ion, 0.1 * gout0);
         isrc = isrc0 + isrc1 * ion / (ion + isrck);
         isnk = isnk0 + isnk1 * ion / (ion + isnkk);
         I(xo, vss) <+ V(xo, vss) - (V(fb, vref) - vos);
@@ -170,7 +172,7 @@ module lomita_rail(vin, vout, sense, vref, pd, vss);
         I(slow, vss) <+ V(slow, vss) + ts * ddt(V(slow, vss)) - V(slow_mid, vss);
 
         // Boost currents: sinks from the gate, sources into it, and the vout sink beside the source
-        I(gate, vss) <+ en * (V(droop_out, vss) + V(slow, vss) - V(rise_out, vss));
+        I(gate, vss) <+ en * (V(droop_out, vss) + V(slow, vss) - V(rise_out, vss) + ileak);
         I(vout, vss) <+ en * kv * V(rise_out, vss);
 
         // VIN current beside the pass device

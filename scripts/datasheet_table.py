@@ -36,6 +36,10 @@ FIGURES = [
     ("brownout", "min", CORNERS, "VOUT after a 1 ms VIN ramp and after a dip to 1.15 V: lowest", "1.16 min"),
     ("brownout", "max", CORNERS, "VOUT after the same: highest", "1.24 max"),
     ("brownout_peak", "max", CORNERS, "Peak over the brown-out, the 10 us return from 1.15 V included", "1.32 max"),
+    ("model_undershoot", "max", ("tt",), "Model: undershoot against the transistors' for the same step", "15 max"),
+    ("model_phase_margin_light", "min", CORNERS, "Model: phase margin at 10 uA", "45 min"),
+    ("model_phase_margin_full", "min", CORNERS, "Model: phase margin at 1 mA", "45 min"),
+    ("model_psrr", "min", CORNERS, "Model: PSRR at 10 kHz, 1 mA", "40 min"),
 ]
 
 

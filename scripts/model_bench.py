@@ -108,8 +108,8 @@ def fit_pass(folder, ut):
     if echoed(text, "ready_v") < vdd / 2:
         raise BenchError("the bias block did not start in the pass device's fit")
     data = columns(folder / "pass.dat")
-    vsg_a, i_a = between(data, "v(vsg)", 26e-6, 94e-6), between(data, "i(vout)", 26e-6, 94e-6)
-    vsg_b, i_b = between(data, "v(vsg)", 121e-6, 189e-6), between(data, "i(vout)", 121e-6, 189e-6)
+    vsg_a, i_a = between(data, "v(vsg)", 26e-6, 119e-6), between(data, "i(vout)", 26e-6, 119e-6)
+    vsg_b, i_b = between(data, "v(vsg)", 136e-6, 229e-6), between(data, "i(vout)", 136e-6, 229e-6)
     params = fit.fit_ekv(vsg_a, i_a, ut)
     params["lambda"] = fit.fit_lambda(vsg_a, i_a, np.interp(vsg_a, vsg_b, i_b), vdd - 1.2, vdd - 0.9)
     params["vsd0"] = vdd - 1.2
@@ -117,16 +117,20 @@ def fit_pass(folder, ut):
     params["dvsg"] = float(np.interp(FULL, i_a, vsg_a) - np.interp(55e-6, i_a, vsg_a))
     law = {k: params[k] for k in ("ispass", "vtpass", "npass")}
     params["dvsg_fit"] = float(fit.ekv_vsg(FULL, ut=ut, **law) - fit.ekv_vsg(55e-6, ut=ut, **law))
+    if not (i_a[0] < 1e-6 and i_a[-1] > 3e-3):
+        raise BenchError(f"the sweep spans {i_a[0]:.3g} to {i_a[-1]:.3g} A, not 1 uA to 3 mA")
     levels = {name: float(np.interp(current, i_a, vsg_a))
               for name, current in (("vsg_10u", LIGHT), ("vsg_1m", FULL), ("vsg_50u", 50e-6),
                                     ("vsg_5u", 5e-6), ("vsg_20u", 20e-6))}
-    # saturated OTA currents: the last sample of each vref step, at three pass currents
-    # (vref 100 mV high makes the OTA sink from the gate, 100 mV low makes it source into it)
+    # saturated OTA currents at the 10 uA, 50 uA and 1 mA levels: the last sample of each
+    # vref step (vref 100 mV high makes the OTA sink from the gate, 100 mV low source into it)
+    simulate("fit/slew.sp", folder, {name: levels[name] for name in ("vsg_10u", "vsg_50u", "vsg_1m")})
+    slew = columns(folder / "slew.dat")
     rows = []
-    for start in (203e-6, 215e-6, 227e-6):
-        ipass = at(data, "i(vout)", start - 0.2e-6)
-        sink = -at(data, "i(egate)", start + 2.9e-6)
-        source = at(data, "i(egate)", start + 5.9e-6)
+    for start in (33e-6, 45e-6, 57e-6):
+        ipass = at(slew, "i(vout)", start - 0.2e-6)
+        sink = -at(slew, "i(egate)", start + 2.9e-6)
+        source = at(slew, "i(egate)", start + 5.9e-6)
         if sink <= 0 or source <= 0:
             raise BenchError("the OTA's output current does not saturate both ways in the vref steps")
         rows.append((ipass, source, sink))
@@ -226,6 +230,8 @@ def fit_boost(folder, levels):
     data = columns(folder / "boost.dat")
     time, vout, fb, gate, sink = (data[k] for k in ("time", "v(vout)", "v(fb)", "i(vbg)", "i(vbv)"))
     out = {}
+    # the boost's current from the gate at rest, at the 50 uA level
+    out["ileak"] = float(np.mean(gate[(time > 38e-6) & (time < 39.9e-6)]))
     # coupling capacitance: the vout current of a 60 mV fall in 0.5 us, under the dead zones
     keep = (time > 120.1e-6) & (time < 120.4e-6)
     ctotal = float(np.mean(sink[keep])) / (-0.06 / 0.5e-6)
@@ -315,6 +321,7 @@ MODEL_NAMES = {
     "c2": "c2", "ib_rise": "ibr", "nut_rise": "nutr", "idz_rise": "idzr", "cdd_rise": "cddr",
     "k_rise": "kr", "imax_rise": "imaxr", "tb_rise": "tbr",
     "kv": "kv", "iclamp": "iclamp", "vtlo": "vtlo", "islo": "islo", "vthi": "vthi", "ishi": "ishi", "ts": "ts",
+    "ileak": "ileak",
 }
 
 
@@ -364,6 +371,8 @@ def main():
         "undershoot_err_pct": abs(model["undershoot_mv"] - reference["undershoot_mv"]) / reference["undershoot_mv"] * 100,
         "undershoot_mv": model["undershoot_mv"],
         "undershoot_tr_mv": reference["undershoot_mv"],
+        "recovery_ns": model["recovery_ns"],
+        "recovery_tr_ns": reference["recovery_ns"],
         "load_reg_mv": model["load_reg_mv"],
         "load_reg_tr_mv": reference["load_reg_mv"],
         "line_reg_mv_per_v": model["line_reg_mv_per_v"],

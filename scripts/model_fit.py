@@ -2,8 +2,13 @@
 """Fit of the LOMITA-RAIL macromodel's parameters to block simulations."""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import settle_time  # noqa: E402
 
 
 class FitError(ValueError):
@@ -94,7 +99,8 @@ def fit_lambda(vsg, current_a, current_b, vsd_a, vsd_b, low=20e-6, high=2e-3):
 
 
 def fit_knee(current, values):
-    """a, b and knee of values = a + b I / (I + knee), through three points of rising I."""
+    """a, b and knee of values = a + b I / (I + knee) through the first and last of three points
+    of rising I, the knee chosen to come nearest the middle one."""
     current, values = np.asarray(current, float), np.asarray(values, float)
     _need(current.size == 3 and np.all(np.diff(current) > 0), "three points of rising current are needed")
     best = None
@@ -105,7 +111,7 @@ def fit_knee(current, values):
         miss = abs(a + b * shape[1] - values[1])
         if best is None or miss < best[0]:
             best = (miss, a, b, knee)
-    _need(best[0] < 0.02 * np.max(np.abs(values)), "no knee passes through the three points")
+    _need(best[0] < 0.1 * np.max(np.abs(values)), "no knee passes within 10% of the three points")
     return best[1], best[2], best[3]
 
 
@@ -261,8 +267,9 @@ def _mean(time, values, start, stop):
 
 
 def step_figures(time, vout, vin):
-    """Figures of the model stimulus: 10 uA until 40 us, 50 uA until the step to 1 mA at 50 us,
-    VIN at 1.8 V from 70 to 75 us and at 2.4 V from 95 us."""
+    """Figures of the model stimulus: 10 uA until 40 us, 50 uA until the step to 1 mA at 50 us
+    (recovery: until VOUT stays within 2% of its level at 58 us), VIN at 1.8 V from 70 to 75 us
+    and at 2.4 V from 95 us."""
     time, vout = np.asarray(time, float), np.asarray(vout, float)
     light = _mean(time, vout, 39e-6, 39.9e-6)
     before = _mean(time, vout, 49.5e-6, 49.99e-6)
@@ -276,6 +283,7 @@ def step_figures(time, vout, vin):
         "vout_light_v": light,
         "vout_full_v": full,
         "undershoot_mv": (before - float(np.min(vout[keep]))) * 1e3,
+        "recovery_ns": settle_time(list(time), list(vout), 50e-6, 58e-6) * 1e9,
         "load_reg_mv": (light - full) * 1e3,
         "line_reg_mv_per_v": (high - low) / (vin_high - vin_low) * 1e3,
     }

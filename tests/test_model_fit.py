@@ -146,6 +146,8 @@ def step_waveform(dip=0.1, light=1.2005, full=1.2, low=1.1995, high=1.2004):
 def test_step_figures_of_a_known_waveform():
     figures = fit.step_figures(*step_waveform())
     assert figures["undershoot_mv"] == pytest.approx(100.0, abs=0.01)
+    # VOUT is 1.1003 V until 50.1 us, then at its final 1.2 V: back inside 2% after 100 ns
+    assert figures["recovery_ns"] == pytest.approx(100.0, abs=6)
     assert figures["load_reg_mv"] == pytest.approx(0.5, abs=1e-6)
     assert figures["line_reg_mv_per_v"] == pytest.approx(0.9 / 0.6, rel=1e-6)
     # a rail that rises with VIN and one that falls give opposite signs

@@ -58,3 +58,28 @@ def test_a_run_without_model_fits_fails(tmp_path, capsys):
                          "--plot", str(tmp_path / "p.png")]) == 1
     assert "is missing" in capsys.readouterr().err
     assert not (tmp_path / "t.rst").exists()
+
+
+def test_printed_figures_and_transistor_rows(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("undershoot_mv = 113.4\nnot a figure\nrecovery_ns = 126\n")
+    assert records.printed(log) == {"undershoot_mv": 113.4, "recovery_ns": 126.0}
+    with pytest.raises(records.RecordError):
+        records.printed(tmp_path / "absent.log")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nphase_margin,tt iload=1e-05,58.3,deg,schematic\n"
+                      "phase_margin,tt iload=0.001,97.0,deg,schematic\npsrr,tt,45.5,dB,schematic\n"
+                      "phase_margin,ff_hot iload=1e-05,59.2,deg,schematic\n")
+    assert records.transistor_rows(values, "tt") == {"pm_light_tr": 58.3, "pm_full_tr": 97.0, "psrr_tr": 45.5}
+    with pytest.raises(records.RecordError):
+        records.transistor_rows(values, "ff_hot")
+
+
+def test_agreement_table_puts_model_before_transistors():
+    row = {"undershoot_mv": 113.4, "undershoot_tr_mv": 118.6, "recovery_ns": 126, "recovery_tr_ns": 337,
+           "load_reg_mv": 0.235, "load_reg_tr_mv": 0.219, "line_reg_mv_per_v": 0.003,
+           "line_reg_tr_mv_per_v": 0.008, "pm_light_deg": 59.6, "pm_light_tr": 58.3, "pm_full_deg": 104.4,
+           "pm_full_tr": 97.0, "psrr_db": 45.2, "psrr_tr": 45.5}
+    text = records.agreement_table({"tt": row})
+    assert "     - 113.4 / 118.6" in text
+    assert "     - 126 / 337" in text

@@ -19,6 +19,10 @@ The loop is compensated by Miller pole splitting. A 10 pF capacitor with a 4 kOh
                                              └─────────────┘                      ldo_cout (100 pF)
 ```
 
+The datasheet, `doc/datasheet.rst`, tells you how to connect and use the regulator and its Verilog-A model, with its characteristics and curves.
+
+LOMITA-RAIL has no logic: power-down is handled by transistors in ldo_bias and ldo_ota, so there is no RTL, no OpenROAD flow and no logic fault.
+
 ## Blocks
 
 Each block is one SPICE subcircuit under `ip/`, with the reason for each size beside the device. All are hand-written except `ldo_cout`, whose 25 identical units are typed out by `ip/ldo_cout.py` (`make netlists`).
@@ -91,6 +95,10 @@ The figures below come from one whole CI run of this tree (`.ci/run` on a clean 
 
 The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. The core's own configuration (`signoff run signoff/ldo_core.toml`) ends SIGNOFF PASS, with the core's VOUT at its operating point at 1.2001 to 1.2005 V; the operating-point configuration ends SIGNOFF PASS; the regulator's configuration ends SIGNOFF OPEN, with only the model's row open. The last whole `.ci/run` on a clean clone with an empty HOME took 799 s on 8 cores.
 
+## Model
+
+`model/lomita_rail.va` is a Verilog-A macromodel of the whole regulator (ports `vin vout sense vref pd vss`): the divider, the OTA as a transconductance after one pole with its slew limits and output conductance, the pass device as one EKV expression, Cc with Rz, the gate's capacitances, the output capacitance, and the boost's droop and rise detectors and slow path. Its parameters are fitted at each corner by the `model` bench of `signoff/lomita_rail.toml`, a command bench (`scripts/model_bench.py`, fits in `scripts/model_fit.py`) that simulates the drawn core, the boost, the bias block and the capacitor array in block decks (`model/fit/`), writes the card, and simulates the model and the transistors under one stimulus (`model/bench/`). The sign-off holds the model's undershoot within 15% of the transistors' at tt (row `model_undershoot`) and the model's own phase margins and PSRR at each corner. The planted fault `droop_sink_on_vout` (the droop mirror draining vout instead of the gate) moves the model's undershoot and parts it from the transistors', so that row fails. The datasheet's section "Verilog-A model" lists what the model holds and what it leaves out.
+
 ## Layout
 
 The core that the specification names (the OTA, the pass device, the Miller network and the divider) is drawn by one klayout.db script a block under `layout/`, with the kit's PCells, and joined by `layout/ldo_core.py` (`make layout` writes `build/gds/ldo_core.gds`). `layout/kit.py` holds the kit's layer numbers and the few drawing steps that every block shares (placing a PCell, a gate contact, a via stack, a pin).
@@ -117,7 +125,7 @@ The core passes the kit's DRC with no error and matches `ip/ldo_core.spice` in L
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. Today `signoff/ldo_core.toml` and `signoff/lomita_rail_op.toml` end SIGNOFF PASS, and `signoff/lomita_rail.toml` ends SIGNOFF OPEN, because the model's row and parts in `signoff/pending` are still open.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. Today `signoff/ldo_core.toml` and `signoff/lomita_rail_op.toml` end SIGNOFF PASS, and `signoff/lomita_rail.toml` ends SIGNOFF OPEN, because the model's row and parts in `signoff/pending` are still open.
 
 | Command | What it does |
 |---|---|
@@ -128,6 +136,10 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `sig
 | `make rules` | the project's own LU.b and wide-metal spacing check on the drawn core |
 | `make layout-png` | redraws `doc/ldo_core_layout.png` from the built GDS |
 | `make signoff` | the whole sign-off run of every configuration |
+| `make model` | compiles the Verilog-A macromodel with OpenVAF into `build/model/lomita_rail.osdi` |
+| `make datasheet RUN=build/signoff/lomita_rail` | redraws the datasheet's curves (`doc/plots/`) and its results table (`doc/datasheet_results.rst`) from a whole sign-off run |
+| `make records RUN=build/signoff/lomita_rail` | the model's long records from that run's fits: regulation, PSRR and output impedance against frequency at each corner (`doc/model_records.rst`, `doc/plots/model_spectra.png`) |
+| `make cards RUN=build/signoff/lomita_rail` | copies that run's fitted model cards into `model/cards/` |
 | `make crossings` | the shorter benches at eight crossings of the ranges, outside CI (about 25 minutes on 8 cores) |
 
 To simulate the regulator in a deck of your own, include `ip/lomita_rail.spice`, which includes its blocks, and load the kit's corner libraries for MOS (hv), resistors and capacitors.
@@ -196,6 +208,7 @@ The crossings are not in CI. The recovery after a 1 mA release to 10 uA misses 1
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with `doc/datasheet_results.rst` and `doc/model_records.rst` generated from a named whole sign-off run.
 - `doc/budgets.rst`: the VOUT error and quiescent-current budgets, simulated.
 - `doc/design_review.rst`: the findings of the plan's reviews and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, and attempts at rows still open.
