@@ -36,8 +36,14 @@ def read(spec, bench, folder, names, start, stop):
     return [np.array(columns[name]) for name in names]
 
 
-def footnote(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=8, color="0.3")
+def finish(figure, panels, note=SOURCE):
+    """Grid on each panel, a legend on the first, the footnote, and the layout."""
+    for axes in panels:
+        axes.grid(True, alpha=0.3)
+    panels[0].legend(fontsize=8)
+    figure.text(0.01, 0.01, note, fontsize=8, color="0.3")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
 
 
 def transient(title, curves, xlabel):
@@ -46,11 +52,7 @@ def transient(title, curves, xlabel):
     for time, vout, style in curves:
         axes.plot(time, vout, linewidth=1, **style)
     axes.set(title=title, xlabel=xlabel, ylabel="VOUT (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    footnote(figure, SOURCE)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return figure
+    return finish(figure, [axes])
 
 
 def load_step(spec):
@@ -95,12 +97,7 @@ def loop(spec):
     phase_axes.axhline(-180, color="0.5", linewidth=0.5)
     gain_axes.set(title=f"Loop gain, {CORNERS['tt']}", ylabel="Gain (dB)")
     phase_axes.set(xlabel="Frequency (Hz)", ylabel="Phase (deg)")
-    for axes in (gain_axes, phase_axes):
-        axes.grid(True, alpha=0.3)
-    gain_axes.legend(fontsize=8)
-    footnote(figure, SOURCE)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return figure
+    return finish(figure, [gain_axes, phase_axes])
 
 
 def psrr(spec):
@@ -109,11 +106,7 @@ def psrr(spec):
         frequency, rejection_db = read(spec, "psrr", corner, ["frequency", "rejection_db"], 0.01, 1e8)
         axes.semilogx(frequency, rejection_db, label=label, linewidth=1)
     axes.set(title="Supply rejection at 1 mA", xlabel="Frequency (Hz)", ylabel="PSRR (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    footnote(figure, SOURCE)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return figure
+    return finish(figure, [axes])
 
 
 def model_step(spec):
@@ -137,11 +130,7 @@ def model_step(spec):
         axes.plot((time[keep] - 50e-6) * 1e6, vout[keep], linewidth=1, label=label)
     axes.set(title=f"Load step 50 uA to 1 mA at 0 us, 10 ns edge, {CORNERS['tt']}", xlabel="Time from the step (us)",
              ylabel="VOUT (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    footnote(figure, "Model bench of the sign-off run: the macromodel against the transistors")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return figure
+    return finish(figure, [axes], "Model bench of the sign-off run: the macromodel against the transistors")
 
 
 PLOTS = {"loadstep": load_step, "loop": loop, "psrr": psrr, "powerup": power_up, "release": release,
