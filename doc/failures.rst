@@ -257,6 +257,24 @@ from a 150 us transient in steps of 50 ns at most (``optran 0 0 0 50n 150u
 0``): a run of both loads takes 51 s at tt, and VOUT at the operating point
 reads 1.2002 V at tt and ss_cold and 1.2009 V at ff_hot (10 uA).
 
+OTA's order of start-up at the release of pd
+--------------------------------------------
+At the release of pd the start-up device drives M1's gate to 0.84 V against
+0.68 V for about 0.5 us, and XMOP copies that surge out of the OTA's PMOS
+diode, so ``ibias_p`` came up at once, ahead of ``ibias_n``: the OTA's tail
+ran before its folding sinks, ``ibias_b`` overshot to 1.04 to 1.09 V, and fb
+stood more than 50 mV off vout/2 for 2.25, 2.28 and 1.60 us at
+sf_cold_high_vin, fs_cold_high_vin and ff_hot (probe copies of ``enable`` at
+10 uA). XMPH in ``ldo_bias`` now holds ``ibias_p`` within 40 mV of VIN until
+``started`` rises. ``ibias_b`` then peaks at its settled level (0.79, 0.74
+and 0.59 V), the folding nodes stay at or under 0.49 V, and fb is off by more
+than 50 mV for 0.28, 0.31 and 0 us. Without the overshoot the boost's soft
+start runs its full 3 us, so enable settling rises (8.8, 9.9 and 8.0 us at
+tt, ss_cold and ff_hot, 8.9 and 9.5 us at the two cold crossings; limit
+20 us). At sf_cold and fs_cold ``started`` still drops once for about 50 ns,
+1.2 us after the release, as it did before; XMPH then holds ``ibias_p``
+again for that time.
+
 Overshoot when pd is released with VIN up (rows enable_peak, enable_settle)
 --------------------------------------------------------------------------
 With VIN settled and pd released, VOUT peaked at 1.612 V at
@@ -434,6 +452,39 @@ Neither is kept. The sag is set by how fast the loop at 10 uA brings the
 gate back after the OTA has turned the pass device off; a fix belongs with
 the OTA's light-load slewing or with a return path that stops the gate at
 the light-load level while VOUT is still high.
+
+3. Fixed, in the boost. At ff_hot_slow_passives the clamp leaves the pass
+   device at 8 to 10 uA, so VOUT fell from its peak at only 0.07 V/us; at
+   the other four crossings the gate stood 85 to 90 mV above its light-load
+   level when VOUT came back into the band. The boost now sinks 6 to 14 uA
+   from vout while fb is high (XNVS, XNVC), and a return path sinks about
+   4 uA from the gate (XRS3) for about 1.5 us after fb leaves its high band,
+   only while the clamp reads under 10 uA of pass current (memory node
+   ``held_n``, bias ``ret_bias``). Recovery after a release to 10 uA: 599,
+   569, 555, 341 and 844 ns at sf_hot_low_vin, fs_hot_low_vin,
+   ff_hot_low_vin, ss_cold_fast_passives and ff_hot_slow_passives, and 555,
+   478 and 551 ns at tt, ss_cold and ff_hot; peak 1.3174 V and lowest VOUT
+   1.1826 V at worst (runs: ``release`` at 10 uA, drawn core, one corner a
+   run). The three new gates on ``high_decision`` delay the fb-high decision
+   by about 15 ns: the line-step rise grows by up to 5 mV (112.1, 93.9 and
+   137.0 mV at tt, ss_cold and ff_hot). VOUT is 8 mV lower when 1 mA returns
+   1 us after a 10 uA release at ff_hot, so the burst drop there grows from
+   144 to 153 mV, and the release recovery of ``loadstep`` at ss_cold from
+   267 to 294 ns. Steps on the way, not kept (``release`` at 10 uA, the five
+   crossings in the order above):
+
+   a. The return path alone, 10 uA through PMOS switches in series from the
+      gate: 805, 758, 729, 1303 and 1160 ns; the switches barely conduct
+      from a gate at 1.1 to 1.2 V with VIN at 1.8 V and -40 C.
+   b. The switches in the bias feed from VIN: 1538, 736, 519 and 1104 ns
+      (fs_hot_low_vin not run); at sf_hot_low_vin VOUT rebounds to 1.229 V,
+      because the 10 uA sink drives the gate past the 10 uA level before the
+      clamp rises.
+   c. The vout sink on forty 1u/4u units and a 4 uA return: 578, 548, 535,
+      333 and 809 ns, and 534, 857 and 532 ns at tt, ss_cold and ff_hot;
+      not kept for its 160 um^2 more gate on ``ibias_b``.
+   d. The gates on ``high_decision`` cut to 0.3 um: line-step rise at tt
+      108.6 to 110.0 mV, but 875 to 958 ns at ff_hot_slow_passives.
 
 Model: the boost's detectors fitted with one lag
 ------------------------------------------------

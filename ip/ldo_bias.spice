@@ -77,4 +77,7 @@ XMPIP power_down enable vin vin sg13_hv_pmos w=1u l=0.5u              ; twice th
 * power-down clamps
 XMCB follower_gate power_down vss vss sg13_hv_nmos w=0.5u l=0.5u      ; stops M2 and so the resistor current
 XMCP mirror_gate enable vin vin sg13_hv_pmos w=0.5u l=0.5u            ; shuts M3, M4 and the PMOS outputs
+
+* bias order at the release of pd
+XMPH ibias_p started vin vin sg13_hv_pmos w=2u l=0.5u                 ; holds ibias_p at VIN until the mirror conducts: the OTA's tail and ibias_b wait for its sinks; 2u/0.5u keeps it within 40 mV of VIN under M1's start-up surge
 .ends ldo_bias

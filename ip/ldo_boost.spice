@@ -137,6 +137,39 @@ XNH4 high_decision high_ref vss vss sg13_hv_nmos w=6u l=12u ng=6
 XNHS source_mirror high_decision high_switch vss sg13_hv_nmos w=1u l=0.5u ng=1
 * six units: 1.5 uA, x6 in the rise output mirror gives 9 uA into gate, under the clamp
 XNHC high_switch ibias_b vss vss sg13_hv_nmos w=6u l=4u ng=6
+* sink from vout while fb is high: VOUT falls back from a release peak while the clamp leaves the pass near 10 uA
+* 2u/0.5u switch, driven by high_decision
+XNVS vout high_decision vout_switch vss sg13_hv_nmos w=2u l=0.5u ng=1
+* ten 2u/2u fingers, the W/L of forty units on a quarter of their gate: 6 to 14 uA from vout
+XNVC vout_switch ibias_b vss vss sg13_hv_nmos w=20u l=2u ng=10
+
+* return path after a release: brings the gate back to its light-load level as VOUT falls back
+* memory of the fb-high decision
+* 1u/0.5u: pulls held_n down while fb is high
+XRHA held_n high_decision held_a vss sg13_hv_nmos w=1u l=0.5u ng=1
+* four units on ibias_b, about 1 uA: no path in power-down, and outpulls the pull-up
+XRHB held_a ibias_b vss vss sg13_hv_nmos w=4u l=4u ng=4
+* 0.3u/50u, gate on vss: 0.13 to 0.24 uA, climbs held_n back over about 1.5 us
+XRHP held_n vss vin vin sg13_hv_pmos w=0.3u l=50u ng=1
+* 10u x 10u cmim, 0.15 pF to VIN: holds held_n at VIN through ramps and steps
+XCRH held_n vin cap_cmim w=10u l=10u
+* sink bias: fed only while the clamp reads under 10 uA and held_n is low, shorted while fb is high
+* 2u/0.5u switch from VIN: open once the pass carries 10 uA
+XRBC ret_c clamp vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+* 2u/0.5u switch: open once held_n has climbed back
+XRBH ret_h held_n ret_c vin sg13_hv_pmos w=2u l=0.5u ng=1
+* two units: 0.5 uA into the sink diode
+XRBP ret_bias bias_p ret_h vin sg13_hv_pmos w=4u l=4u ng=2
+* 1u/1u diode: 9 um^2 with the sink, so ret_bias wakes within 100 ns
+XRBD ret_bias ret_bias vss vss sg13_hv_nmos w=1u l=1u ng=1
+* 1u/0.5u: shorts ret_bias while fb is high, so the sink waits until VOUT is back near the band
+XRBK ret_bias high_decision vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* 1u/0.5u: empties ret_bias as soon as the clamp rises, the diode alone would let it creep down
+XRBS ret_bias clamp vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* 1u/0.5u: empties ret_bias once held_n has climbed back
+XRBN ret_bias held_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* eight fingers of the diode: x8, about 4 uA from gate, slow enough for the clamp to stop it at the 10 uA level
+XRS3 gate ret_bias vss vss sg13_hv_nmos w=8u l=1u ng=8
 
 * wire loads
 * bias lines: 100 um each across the block
@@ -165,5 +198,9 @@ XCWLR low_ref vss cparasitic c=2f
 XCWHR high_ref vss cparasitic c=2f
 * output sink mirror: 30 um beside the rise output mirror
 XCWVM vout_mirror vss cparasitic c=3f
+
+* return path nodes: 20 um each
+XCWHN held_n vss cparasitic c=2f
+XCWRB ret_bias vss cparasitic c=2f
 
 .ends ldo_boost

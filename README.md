@@ -32,11 +32,11 @@ Each block is one SPICE subcircuit under `ip/`, with the reason for each size be
 | lomita_rail | vin vout vref pd vss | top level: ldo_bias, ldo_core, ldo_boost, ldo_cout, with sense tied to vout |
 | ldo_core | vin vout sense vref gate fb ibias_n ibias_p ibias_b ready vss | ldo_ota, ldo_pass, ldo_miller, ldo_divider: the drawn core; gate, fb and ibias_b are ports for ldo_boost |
 | ldo_ota | vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss | folded-cascode OTA, PMOS pair W/L 350, adaptive tail (2.5 uA + 5 x replica, clamped near 30 uA, on a small fast gate) and sinks, plain PMOS mirror load, replica cascode held at vout by a diode fed 1:8 of the replica current and 20 nA, ready pull-up on the gate, follower that holds vout at 0 V when the gate falls at the release of pd |
-| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), line path (1 pF from VIN into a common-gate NMOS, onto the droop path's sink), slow path (two comparators at about +-19 mV on fb, 10 uA, the fb-low sink soft-started over about 3 us), sourcing clamp at the 10 uA gate level |
+| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), line path (1 pF from VIN into a common-gate NMOS, onto the droop path's sink), slow path (two comparators at about +-19 mV on fb, 10 uA, the fb-low sink soft-started over about 3 us), sourcing clamp at the 10 uA gate level, a 6 to 14 uA sink from vout while fb is high, and a return path that sinks about 4 uA from the gate for about 1.5 us after fb leaves its high band while the pass device carries under 10 uA |
 | ldo_pass | vin gate vout replica | pass PMOS 600u/0.5u in 240 fingers, replica of one finger |
 | ldo_miller | gate vout vss | Cc 10 pF of cap_cmim in series with Rz 4 kOhm of rppd |
 | ldo_divider | sense fb vss | eight 30 kOhm rhigh units, 1:1, 5 uA, with 1 pF across the upper half |
-| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by a conduction detector, ready from a regulation detector (M1 copy) in series with a supply check, pd level shifter |
+| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by a conduction detector, ready from a regulation detector (M1 copy) in series with a supply check, pd level shifter, ibias_p held at VIN until the mirror conducts, so that the OTA's tail starts after its folding sinks |
 | ldo_cout | vout vss | 25 cap_cmim units of 52u x 52u, 101 pF |
 
 | Pin | Direction | Function |
