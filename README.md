@@ -185,26 +185,26 @@ The three corners of the sign-off pair slow devices with low VIN, cold and slow 
 | sf_hot_low_vin | sf | 1.8 V | 105 C | fast |
 | fs_hot_low_vin | fs | 1.8 V | 105 C | fast |
 
-The regulation, quiescent, biaspins and headroom benches are not run there. In the last run, on this tree, every row was met at all eight crossings except the recovery after a release to 10 uA and the stretch goal for the undershoot:
+The regulation, quiescent, biaspins and headroom benches are not run there. In the last run, on this tree (with the boost's return path and the bias order at the release of pd), every row was met at all eight crossings except the stretch goal for the undershoot:
 
 | Figure | Limit | Worst over the eight crossings | Where |
 |---|---|---|---|
 | Phase margin at 10 uA | 45 deg min | 53.0 | ss_cold_fast_passives |
 | PSRR at 10 kHz | 40 dB min | 42.3 | ff_hot_slow_passives |
 | Undershoot | 200 mV max (stretch 120) | 141 | fs_hot_low_vin |
-| Recovery / release recovery from 1 mA to 50 uA | 1000 ns max | 498 / 590 | ff_hot_slow_passives |
-| Release recovery from 1 mA to 10 uA | 1000 ns max | 1801 (missed) | sf_hot_low_vin |
-| Lowest VOUT after a release to 10 uA | 1.16 V min | 1.161 | ss_cold_fast_passives |
+| Recovery / release recovery from 1 mA to 50 uA | 1000 ns max | 498 / 579 | ff_hot_slow_passives |
+| Release recovery from 1 mA to 10 uA | 1000 ns max | 844 | ff_hot_slow_passives |
+| Lowest VOUT after a release to 10 uA | 1.16 V min | 1.183 | ff_hot_low_vin |
 | Release peak / burst release peak | 1.32 V max | 1.313 / 1.317 | sf_hot_low_vin |
-| Burst drop | 200 mV max | 155 | ss_cold_fast_passives |
-| Line step, rise / fall | 200 mV max | 147 / 166 | ff_hot_slow_passives |
-| Enable peak / settling | 1.32 V / 20 us max | 1.216 / 8.3 | ss_cold_fast_passives / fs_hot_low_vin |
-| Power-up settling / peak | 20 us / 1.32 V max | 14.3 / 1.223 | ss_cold_fast_passives / sf_cold_high_vin |
+| Burst drop | 200 mV max | 162 | fs_hot_low_vin |
+| Line step, rise / fall | 200 mV max | 146 / 166 | ff_hot_slow_passives |
+| Enable peak / settling | 1.32 V / 20 us max | 1.215 / 10.2 | ff_hot_slow_passives |
+| Power-up settling / peak | 20 us / 1.32 V max | 14.4 / 1.218 | ss_cold_fast_passives / fs_cold_high_vin |
 | VIN when ready rises | 1.6 V max | 1.578 | ss_cold_fast_passives |
-| Brown-out peak | 1.32 V max | 1.273 | ff_hot_slow_passives |
-| VIN current with pd high | 1 uA max | 0.158 | ff_hot_slow_passives |
+| Brown-out peak | 1.32 V max | 1.275 | ff_hot_slow_passives |
+| VIN current with pd high | 1 uA max | 0.141 | ff_hot_slow_passives |
 
-The crossings are not in CI. The recovery after a 1 mA release to 10 uA misses 1000 ns at five of them (1801 ns at sf_hot_low_vin, 1779 at fs_hot_low_vin, 1681 at ff_hot_low_vin, 1386 at ss_cold_fast_passives, 1205 at ff_hot_slow_passives) and stands in `signoff/pending`. The stretch goal for the undershoot is missed at four (141 mV at fs_hot_low_vin, 135 at sf_hot_low_vin and ff_hot_low_vin, 128 at ff_hot_slow_passives).
+The crossings are not in CI. The stretch goal for the undershoot is missed at four of them (141 mV at fs_hot_low_vin, 135 at sf_hot_low_vin and ff_hot_low_vin, 128 at ff_hot_slow_passives); a stretch row gates nothing.
 
 ## Documents
 
