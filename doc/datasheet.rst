@@ -142,13 +142,11 @@ Start-up with pd held
   You may ramp VIN with pd high and release pd later. In the bench ``enable``
   VIN ramps over 10 us while pd is held high, and pd is released 20 us after
   VIN has reached its level. The rows "Settling after the release of pd" and
-  "Peak after the release of pd" give the result at 10 uA and 1 mA. The
-  boost's sink that pulls the gate down when VOUT is low is soft-started over
-  about 3 us after the release, so that VOUT does not overshoot while the
-  divider's node trails the output. At the release the OTA's tail comes up
-  before its folding sinks, so the OTA has no gain for a short while; the
-  boost's soft start holds VOUT in that time, but the OTA's own order of
-  start-up is not mended.
+  "Peak after the release of pd" give the result at 10 uA and 1 mA. At the
+  release the bias block holds the OTA's tail off until its mirror conducts,
+  so the tail starts after the folding sinks, and the boost's sink that pulls
+  the gate down when VOUT is low is soft-started over about 3 us, so that
+  VOUT does not overshoot while the divider's node trails the output.
 
 Power-up with pd low
   If you tie pd low, the regulator starts with VIN. The bias is ready at the
@@ -168,13 +166,16 @@ Brown-out
   falls only near the bottom of the dip, so a shallower dip is not covered
   there.
 
-Light-load release across the ranges
-  The corners above pair their extremes. At crossings of them (slow devices
-  with high VIN, fast devices with low VIN, and others), the recovery after a
-  1 mA load is released to 10 uA is longer than 1000 ns at five of the eight
-  crossings in the last run of ``make crossings`` (``sweeps/crossings.toml``);
-  the section Crossings of the project's overview lists them. If your load
-  falls from 1 mA to 10 uA, allow for that.
+Release to a light load
+  When your load falls from 1 mA to 10 uA, the pass device is left nearly
+  off while VOUT is high. The boost then sinks 6 to 14 uA from vout until fb
+  is back in its band, and for about 1.5 us afterwards a return path brings
+  the gate back towards its light-load level; the rows "Recovery after a
+  release from 1 mA to 10 or 50 uA" give the result (bench ``release``). At
+  the crossings of the ranges (slow devices with high VIN, fast devices with
+  low VIN, and others; ``make crossings``) the recovery after a release to
+  10 uA is 844 ns at worst, and every row of the benches run there is met
+  (the project's overview, section Crossings).
 
 Verilog-A model
 ---------------
@@ -266,5 +267,8 @@ What it does not hold:
 - Start-up, the bias block's dynamics and ``ready`` are not modelled: pd only
   switches the model on and off.
 - The boost's line path, which acts only when VIN falls faster than about
-  0.5 V/us, is left out; so are mismatch, noise and the temperature
-  dependence within one card (each card holds at its corner's temperature).
+  0.5 V/us, is left out, and so are the boost's vout sink while fb is high
+  and its return path after a release to light load: the model's releases
+  to light load are not the transistors'. Mismatch, noise and the
+  temperature dependence within one card are left out too (each card holds
+  at its corner's temperature).

@@ -31,6 +31,9 @@ BPSRR vout3 0 i = 1m * min(1, max(0, v(vout3) / 0.2))
 .nodeset v(vout1)=1.2 v(vout2)=1.2 v(vout3)=1.2 v(sense1)=1.2 v(sense2)=1.2
 
 .control
+* The operating point comes from a transient in which the sources rise over 20 us, as at
+* power-up: Newton's iteration from zero can settle far from regulation.
+optran 0 0 0 10n 60u 20u
 op
 let vout_light = v(vout1)
 let vout_full = v(vout2)

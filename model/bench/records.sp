@@ -22,6 +22,9 @@ IZOUT vout3 0 dc 1m ac 1
 .nodeset v(vout1)=1.2 v(vout2)=1.2 v(vout3)=1.2
 
 .control
+* The operating point comes from a transient in which the sources rise over 20 us, as at
+* power-up: Newton's iteration from zero can settle far from regulation.
+optran 0 0 0 10n 60u 20u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
