@@ -538,3 +538,14 @@ droop mirror draining vout (``droop_sink_on_vout``): the fitted model's
 undershoot moves from 113 to 180 mV and the transistors' from 119 to
 235 mV, so the model misses them by 23% and ``model_undershoot`` fails
 (``signoff sim`` of the model bench at tt on a patched copy).
+
+Model: operating point far from regulation
+------------------------------------------
+In the first whole CI run with the model, the model's small-signal deck at
+ff_hot, and at tt in the planted fault's copy, found its operating point
+with VOUT at 135 and 439 V: Newton's iteration from zero, with the pass gate
+at 0 V, settled on a false point, and the bench stopped on a loop gain that
+was not positive. Both model decks (``ac.sp``, ``records.sp``) now take the
+operating point from a 60 us transient in which the sources rise over 20 us,
+as at power-up; on the same ff_hot card VOUT reads 1.2011 V at 10 uA and the
+phase margins 61.1 and 94.5 deg.
