@@ -84,8 +84,11 @@ Electrical characteristics
 --------------------------
 
 The table holds the worst value of each figure at each corner of the last
-whole sign-off run of ``signoff/lomita_rail.toml`` (``signoff run``); the
-comment at the head of the generated table names the run's folder.
+whole sign-off run of ``signoff/lomita_rail.toml`` (``signoff run``, in a CI
+run of ``.ci/run`` on a clean clone, its folder copied to
+``build/signoff/lomita_rail``); the comment at the head of the generated
+table names that folder. Rows marked "Model" come from the ``model`` bench of
+the same run.
 Every bench of that run simulates the transistors, with the drawn core
 (``ldo_core``: the OTA, the pass device, the Miller network and the divider)
 extracted with its wiring capacitance, and the bias, boost and output
@@ -101,12 +104,8 @@ Typical curves
 --------------
 
 The curves are drawn by ``scripts/plot_datasheet.py`` from the waveforms that
-the benches write into their run folders. The load-step, power-up and release
-curves come from the same whole sign-off run as the table. The loop-gain and
-supply-rejection curves come from single-bench runs (``signoff sim``) of the
-same tree, benches and corners, because that whole run predates their
-waveform files; the phase margins and PSRR at 10 kHz of those runs equal the
-table's to the printed digits.
+the benches write into their run folders, all from the same whole sign-off run
+as the table.
 
 .. image:: plots/loadstep.png
 

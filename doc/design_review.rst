@@ -41,7 +41,7 @@ The plan was reviewed twice by reviewers who had only the requirements and the p
      - The passive Miller path alone droops 190 to 260 mV
      - Binding row
      - The boost's droop path sinks up to about 80 uA from the gate within 20 ns
-     - ``loadstep``: undershoot 121 mV at tt, 109 at ss_cold, 135 at ff_hot (row ``undershoot``), met; without the boost 225, 197 and 261 mV (scratch run of the boost's block harness). ``loop`` at 10 uA with the boost: 58.9, 60.9 and 59.7 deg. The pass device's Vsg from 55 uA to 1 mA (226, 202 and 260 mV) was taken in a scratch DC run; its place in the model bench comes with the model.
+     - ``loadstep``: undershoot 121 mV at tt, 109 at ss_cold, 135 at ff_hot (row ``undershoot``), met; without the boost 225, 197 and 261 mV (scratch run of the boost's block harness). ``loop`` at 10 uA with the boost: 58.9, 60.9 and 59.7 deg. The pass device's Vsg from 55 uA to 1 mA: 225.6, 201.4 and 258.5 mV (``model`` bench, Id-Vsg sweep of the extracted core at each corner, last CI run; 226, 202 and 260 mV in the first scratch DC run).
    * - B2
      - A 10 uA tail cannot reach 1.5 MHz at 1 mA, so PSRR at 10 kHz falls under 40 dB
      - Binding row
@@ -61,7 +61,7 @@ The plan was reviewed twice by reviewers who had only the requirements and the p
      - A square-law pass device in the model misstates the Vsg change by 24 to 30%
      - Model row
      - One EKV expression fitted per corner
-     - Not built yet: the model and its pytest case are pending.
+     - ``model`` bench in the last CI run: the fitted law gives the Vsg step from 55 uA to 1 mA within 0.36, 0.40 and 0.19% of the transistors' at tt, ss_cold and ff_hot (``pass_dvsg_fit_err_pct``); the model's undershoot is within 4.4% of the transistors' at tt (row ``model_undershoot``, 15%). ``tests/test_model_fit.py`` holds the fitted law to the tt sweep of that run (``tests/cases/pass_sweep_tt.csv``) within 5%, and fails a law with twice its slope factor. Met.
    * - O1
      - PSRR at 10 kHz misses 40 dB at tt with a 10 uA tail and a narrow pair
      - Binding row
@@ -141,14 +141,14 @@ A third review read the whole regulator at transistor level as first built, with
      - VIN stepped from 1.8 to 2.4 V and back with 1 us edges at 1 mA: VOUT falls 232 to 268 mV, because the gate does not follow a falling VIN
      - Project row
      - A line path in the boost: 1 pF from VIN into a common-gate NMOS with a dead zone, onto the droop path's sink mirror, pulls the gate down with a falling VIN
-     - Bench ``linestep`` at 10 uA and 1 mA, rows ``line_step_rise`` and ``line_step_fall``: rise 107, 89 and 132 mV, fall 97, 80 and 132 mV. Met. Before the fix: fall 239 mV at tt and 268 at ff_hot at 1 mA (first runs of the bench on the former boost).
+     - Bench ``linestep`` at 10 uA and 1 mA, rows ``line_step_rise`` and ``line_step_fall``: rise 112, 94 and 137 mV, fall 98, 81 and 132 mV. Met. Before the fix: fall 239 mV at tt and 268 at ff_hot at 1 mA (first runs of the bench on the former boost).
    * - R7
      - After a 1 mA release to 10 uA, VOUT peaks, then falls to 1.162 to 1.168 V and stays low for more than 1 us; the release rows looked at 50 uA only
      - Project rows
      - The boost's sourcing clamp takes a 1:40 copy of the vout sink's current, so sourcing tapers off before the gate passes the 10 uA level
-     - Bench ``release`` at 10 and 50 uA, rows ``release_peak_light``, ``release_sag``, ``release_recovery_light``: peak 1.298, 1.289 and 1.311 V; lowest VOUT after the peak 1.178 V at each corner; recovery 802, 789 and 734 ns. Met. Before the fix: recovery 1783, 1754 and 1861 ns at 10 uA. At five crossings of the ranges the recovery at 10 uA still misses 1 us (1205 to 1801 ns, ``make crossings``); that case stands in the pending list.
+     - Bench ``release`` at 10 and 50 uA, rows ``release_peak_light``, ``release_sag``, ``release_recovery_light``: peak 1.298, 1.289 and 1.311 V; lowest VOUT after the peak 1.178 V at each corner; recovery 802, 789 and 734 ns in the former CI run. Before the fix: recovery 1783, 1754 and 1861 ns at 10 uA. At five crossings of the ranges the recovery at 10 uA then still missed 1 us (1205 to 1801 ns, ``make crossings``); the boost's vout sink while fb is high and its return path after a release (design failures, attempt 3) bring it to 555, 478 and 551 ns, lowest VOUT 1.196, 1.199 and 1.185 V, peak 1.298, 1.289 and 1.311 V in the last CI run, and to 844 ns at worst over the eight crossings (``make crossings`` on this tree). Met.
    * - R8
      - pd released with VIN already up: VOUT overshoots to 1.337 V at ff_hot and 1.61 V at sf, 2.4 V, -40 C, because fb trails vout while the gate is pulled down fast
      - Project rows
      - Soft start: the boost's fb-low sink takes its gate from a diode with 0.34 pF fed 0.125 uA, so it comes on over about 3 us after a release of pd
-     - Bench ``enable`` at 10 uA and 1 mA, rows ``enable_peak`` and ``enable_settle``: peak 1.208, 1.213 and 1.205 V, settling 7.4, 9.4 and 4.4 us. Met. Power-up settling on the 10 us ramp: 12.0, 16.3 and 10.7 us (limit 20). At the eight crossings, the mixed corners included: peak 1.216 V, settling 8.3 us at worst (``make crossings``).
+     - Bench ``enable`` at 10 uA and 1 mA, rows ``enable_peak`` and ``enable_settle``: peak 1.208, 1.212 and 1.218 V, settling 8.8, 9.9 and 8.0 us (the bias block now holds the OTA's tail off until its mirror conducts, so the soft start runs its full 3 us). Met. Power-up settling on the 10 us ramp: 12.3, 16.4 and 10.4 us (limit 20). At the eight crossings, the mixed corners included: peak 1.215 V, settling 10.2 us at worst (``make crossings`` on this tree).

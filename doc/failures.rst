@@ -276,7 +276,7 @@ tt, ss_cold and ff_hot, 8.9 and 9.5 us at the two cold crossings; limit
 again for that time.
 
 Overshoot when pd is released with VIN up (rows enable_peak, enable_settle)
---------------------------------------------------------------------------
+---------------------------------------------------------------------------
 With VIN settled and pd released, VOUT peaked at 1.612 V at
 sf_cold_high_vin and 1.504 V at fs_cold_high_vin with 10 uA, 1.546 and
 1.506 V with 1 mA, and 1.325 V at ff_hot with 10 uA (limit 1.32 V; runs:
@@ -428,8 +428,8 @@ current with pd high after operation rises from 0.108 to 0.149 uA at
 ff_hot, from the 3.5 more PMOS units on ``bias_p``, which leak in
 power-down. Every other row of the regulator's benches stays or improves.
 
-Light-load release recovery at the crossings (pending row release_recovery_light_crossings), attempts
-----------------------------------------------------------------------------------------------------
+Light-load release recovery at the crossings, attempts
+------------------------------------------------------
 After a 1 mA release to 10 uA, VOUT returns within 2% in 1801, 1779, 1681,
 1386 and 1205 ns at sf_hot_low_vin, fs_hot_low_vin, ff_hot_low_vin,
 ss_cold_fast_passives and ff_hot_slow_passives, and its lowest point is

@@ -51,49 +51,51 @@ Bias crosses block boundaries as currents: ibias_n (about 1 uA out of ldo_bias i
 
 ## Results
 
-The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone, 799 s on 8 cores), which ran `signoff run` on each configuration. In `signoff/lomita_rail.toml` every bench simulates the extracted core (ldo_core, drawn and extracted with its wiring capacitance) with ldo_bias, ldo_boost and ldo_cout as schematics; those rows are marked extracted. The rows of `signoff/lomita_rail_op.toml` and the bias benches simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
+The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone with an empty HOME, 984 s on 8 cores), which ran `signoff run` on each configuration. In `signoff/lomita_rail.toml` every bench simulates the extracted core (ldo_core, drawn and extracted with its wiring capacitance) with ldo_bias, ldo_boost and ldo_cout as schematics; those rows are marked extracted. The rows of `signoff/lomita_rail_op.toml` and the bias benches simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1939 to 1.2070 | 1.1942 to 1.2064 | 1.1940 to 1.2087 | extracted | met |
+| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1885 to 1.2063 | 1.1890 to 1.2058 | 1.1886 to 1.2071 | extracted | met |
 | VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
 | Phase margin, 10 uA / 1 mA | 45 deg min | 58.3 / 97.0 | 60.3 / 103.0 | 59.2 / 88.0 | extracted | met |
 | Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 119 | 107 | 133 | extracted | met |
 | Undershoot, stretch goal | 120 mV max | 119 | 107 | 133 | extracted | missed at ff_hot (stretch); three attempts in the design failures |
 | Recovery after the step | 1000 ns max | 338 | 312 | 379 | extracted | met |
 | PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.5 | extracted | met |
-| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 12.0 / 10.7 | 16.3 / 15.0 | 10.7 / 9.7 | extracted | met |
-| Power-up peak, 10 uA / 1 mA | 1.32 V max | 1.201 / 1.218 | 1.207 / 1.208 | 1.291 / 1.236 | extracted | met |
+| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 12.3 / 10.9 | 16.4 / 15.0 | 10.4 / 10.0 | extracted | met |
+| Power-up peak, 10 uA / 1 mA | 1.32 V max | 1.201 / 1.218 | 1.207 / 1.207 | 1.205 / 1.234 | extracted | met |
 | Start-up device current after start-up | 1% max | 3e-7 | 4e-11 | 2e-4 | schematic | met |
 | Quiescent current at 10 uA load | 120 uA max | 24.5 | | | extracted | met |
-| Model undershoot against transistors | 15% max | | | | | model not built |
+| Model undershoot against transistors, same step | 15% max | 4.4 (model 113.5 mV, transistors 118.6 mV) | | | model, extracted | met |
 | Core alone: phase margin at 10 uA | 45 deg min | 59.5 | 62.8 | 57.1 | extracted | met (ldo_core) |
 | Release peak, 1 mA to 50 uA | 1.32 V max | 1.295 | 1.286 | 1.306 | extracted | met |
-| Release recovery, 1 mA to 50 uA | 1000 ns max | 321 | 267 | 373 | extracted | met |
+| Release recovery, 1 mA to 50 uA | 1000 ns max | 318 | 293 | 365 | extracted | met |
 | Release to 10 or 50 uA: peak | 1.32 V max | 1.298 | 1.289 | 1.311 | extracted | met |
-| Release to 10 or 50 uA: lowest VOUT after the peak | 1.16 V min | 1.178 | 1.178 | 1.178 | extracted | met |
-| Release to 10 or 50 uA: recovery | 1000 ns max | 802 | 789 | 734 | extracted | met |
-| Line step 1.8 to 2.4 V and back, 1 us edges: rise / fall | 200 mV max | 107 / 97 | 89 / 80 | 132 / 132 | extracted | met |
-| Enable with VIN up: peak, 10 uA and 1 mA | 1.32 V max | 1.208 | 1.213 | 1.205 | extracted | met |
-| Enable with VIN up: settling | 20 us max | 7.4 | 9.4 | 4.4 | extracted | met |
-| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 122 | 115 | 144 | extracted | met |
+| Release to 10 or 50 uA: lowest VOUT after the peak | 1.16 V min | 1.196 | 1.199 | 1.185 | extracted | met |
+| Release to 10 or 50 uA: recovery | 1000 ns max | 555 | 478 | 551 | extracted | met |
+| Line step 1.8 to 2.4 V and back, 1 us edges: rise / fall | 200 mV max | 112 / 98 | 94 / 81 | 137 / 132 | extracted | met |
+| Enable with VIN up: peak, 10 uA and 1 mA | 1.32 V max | 1.208 | 1.212 | 1.218 | extracted | met |
+| Enable with VIN up: settling | 20 us max | 8.8 | 9.9 | 8.0 | extracted | met |
+| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 124 | 103 | 153 | extracted | met |
 | Burst: release peak, 1 mA to 10 or 50 uA | 1.32 V max | 1.298 | 1.289 | 1.311 | extracted | met |
 | Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
-| Brown-out, highest VOUT, the 10 us return from 1.15 V included | 1.32 V max | 1.249 | 1.206 | 1.268 | extracted | met |
-| VOUT with pd high, before / after operation | 0.05 V max | 0.00001 / 0.0002 | 0.00002 / 0.0002 | 0.0007 / 0.0005 | extracted | met |
-| VIN current with pd high, before / after operation | 1 uA max | 0.014 / 0.087 | 0.005 / 0.063 | 0.099 / 0.149 | extracted | met |
-| Lowest VOUT at power-up / function / enable | -0.05 V min | 0 / 0 / -0.000002 | -0.0008 / 0 / -0.000008 | 0 / 0 / 0 | extracted | met |
+| Brown-out, highest VOUT, the 10 us return from 1.15 V included | 1.32 V max | 1.250 | 1.205 | 1.269 | extracted | met |
+| VOUT with pd high, before / after operation | 0.05 V max | 0.00002 / 0.00004 | 0.00002 / 0.00003 | 0.0004 / 0.0004 | extracted | met |
+| VIN current with pd high, before / after operation | 1 uA max | 0.014 / 0.072 | 0.005 / 0.052 | 0.078 / 0.133 | extracted | met |
+| Lowest VOUT at power-up / function / enable | -0.05 V min | -0.0002 / 0 / -0.0001 | -0.0007 / -0.0002 / -0.0005 | 0 / 0 / -0.000004 | extracted | met |
 | VIN when ready rises, 10 us ramp | 1.6 V max | 1.424 | 1.555 | 1.430 | extracted | met |
 | VOUT at the loop / supply-rejection benches' operating points | 1.16 to 1.24 V | 1.2002 / 1.2000 | 1.2002 / 1.2000 | 1.2013 / 1.2000 | extracted | met |
 | Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0001 | 0 / 0.0001 | 0 / 0.0001 | schematic | met |
 | Bias core current once started, 10 us and 1 ms ramps | 0.5 to 2 uA | 1.00 | 1.08 | 0.84 | schematic | met |
 | Bias currents ibias_n / ibias_p, into the OTA's own diodes | 0.5 to 2 uA | 1.00 / 1.00 | 1.08 / 1.06 | 0.84 / 0.85 | schematic | met |
-| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.000002 | under 0.000001 | 0.0009 | extracted | met |
+| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.000002 | under 0.000001 | 0.0008 | extracted | met |
 | Least Vds over Vdsat, OTA signal path and boost bias sinks, 0 to 1 mA, VIN 1.8 to 2.4 V | 50 mV min | 111.7 | 63.6 | 108.9 | schematic | met |
 | Replica drain from vout, 10 uA and 1 mA, VIN 1.8 to 2.4 V | 50 mV max | 34.5 | 31.1 | 39.1 | schematic | met |
 | Least folding-branch current, 0 to 1 mA, VIN 1.8 to 2.4 V | 1 uA min | 2.43 | 2.63 | 2.01 | schematic | met |
+| Model: phase margin at 10 uA / 1 mA | 45 deg min | 59.6 / 104.4 | 60.9 / 108.0 | 61.1 / 94.5 | model | met |
+| Model: PSRR at 10 kHz, 1 mA | 40 dB min | 45.2 | 45.9 | 44.2 | model | met |
 
-The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. The core's own configuration (`signoff run signoff/ldo_core.toml`) ends SIGNOFF PASS, with the core's VOUT at its operating point at 1.2001 to 1.2005 V; the operating-point configuration ends SIGNOFF PASS; the regulator's configuration ends SIGNOFF OPEN, with only the model's row open. The last whole `.ci/run` on a clean clone with an empty HOME took 799 s on 8 cores.
+The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. Model rows come from the `model` bench: the macromodel fitted at that corner, and for the undershoot the transistors (extracted core) under the same stimulus. The core's own configuration (`signoff run signoff/ldo_core.toml`) ends SIGNOFF PASS, with the core's VOUT at its operating point at 1.2001 to 1.2005 V; the regulator's configuration (its three planted circuit faults caught) and the operating-point configuration end SIGNOFF PASS too. The mismatch samples are drawn anew when a block gains devices: the worst of this run's 90 samples (tt sample 2, 1.1885 V) is a draw that the former tree did not have. The stretch goal for the undershoot is printed and gates nothing.
 
 ## Model
 
@@ -125,7 +127,7 @@ The core passes the kit's DRC with no error and matches `ip/ldo_core.spice` in L
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. Today `signoff/ldo_core.toml` and `signoff/lomita_rail_op.toml` end SIGNOFF PASS, and `signoff/lomita_rail.toml` ends SIGNOFF OPEN, because the model's row and parts in `signoff/pending` are still open.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all three configurations ended SIGNOFF PASS; `signoff/pending` holds only the two 'tool:' rows, whose own check (`make rules`) stands in.
 
 | Command | What it does |
 |---|---|
@@ -167,6 +169,7 @@ The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` 
 | biaspins | ldo_bias with the OTA's diode loads: both bias currents with their sign, and the off state |
 | biasrelease | ldo_bias alone, pd released at 20 us with VIN up: ripple of the bias current 20 to 40 us after the release, fall of ready from 5 us after it |
 | core_loop | ldo_core alone on bench bias currents with the 100 pF array, loop broken at sense: phase margin at 10 uA (configuration `ldo_core`) |
+| model | a command bench (`scripts/model_bench.py`): block decks of the core, the boost, the bias block and the capacitor array (`model/fit/`), the fit of the macromodel, then the model and the transistors under one stimulus (`model/bench/`): undershoot and its error, recovery, load and line regulation, and the model's phase margins and PSRR |
 
 The bias benches load the pins with the OTA's own bias diodes and the lines' capacitance. The loop and psrr benches take their operating point from a 150 us transient, because the DC iteration fails on the bias loop. Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
 
