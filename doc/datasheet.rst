@@ -88,13 +88,13 @@ whole sign-off run of ``signoff/lomita_rail.toml`` (``signoff run``, in a CI
 run of ``.ci/run`` on a clean clone, its folder copied to
 ``build/signoff/lomita_rail``); the comment at the head of the generated
 table names that folder. Rows marked "Model" come from the ``model`` bench of
-the same run.
-Every bench of that run simulates the transistors, with the drawn core
+the same run. Every other bench of that run simulates the transistors, with the drawn core
 (``ldo_core``: the OTA, the pass device, the Miller network and the divider)
 extracted with its wiring capacitance, and the bias, boost and output
 capacitor as schematics. A figure taken at 10 uA and 1 mA, or over several
-steps, shows the worse of them. The quiescent current is simulated at tt
-alone, where the specification sets it. You regenerate the table and the
+steps, shows the worse of them. The quiescent current and the model's
+undershoot against the transistors are rows at tt alone, where the
+specification sets them ("no row there" at the other corners). You regenerate the table and the
 curves from a new whole run with ``make datasheet`` (``RUN`` names the run
 folder).
 

@@ -99,7 +99,7 @@ def table(run, values, units):
     for row, end, corners, name, limit in FIGURES:
         found = worst(values, row, end, corners)
         lines += [f"   * - {name}", f"     - {units[row]}", f"     - {limit}"]
-        lines += [f"     - {found[corner]:.5g}" if corner in found else "     - not run" for corner in CORNERS]
+        lines += [f"     - {found[corner]:.5g}" if corner in found else "     - no row there" for corner in CORNERS]
     return "\n".join(lines) + "\n"
 
 

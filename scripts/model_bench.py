@@ -186,7 +186,6 @@ def fit_core(folder, levels):
     out["gout1"] = (gouts["full"] - gouts["light"]) / (i_f - i_l)
     out["gout0"] = gouts["light"] - out["gout1"] * i_l
     out["fota"] = poles["light"]
-    out["fota_full"] = poles["full"]
     gate = found["light", "gate_fit"]
     out["cc"], out["rz"] = gate["cc"], gate["rz"]
 

@@ -67,7 +67,7 @@ def test_known_values_reach_the_table(tmp_path):
     assert cells(table, "Phase margin, 10 uA and 1 mA") == ["V", "45 min", "1", "58.2", "1"]
     assert cells(table, "VOUT, VIN 1.8 to 2.4 V, 10 uA to 1 mA, 30 mismatch samples: lowest")[2:] == ["1"] * 3
     assert cells(table, "VOUT, the same: highest")[2:] == ["2"] * 3
-    assert cells(table, "Quiescent current at 10 uA load")[2:] == ["2", "not run", "not run"]
+    assert cells(table, "Quiescent current at 10 uA load")[2:] == ["2", "no row there", "no row there"]
 
 
 def test_first_line_names_the_run(tmp_path):

@@ -14,7 +14,7 @@ XBB ibias_b ibias_b 0 0 sg13_hv_nmos w=2u l=4u ng=2
 * vout at 1.2 V, then 0.9 V for the second sweep
 VOUT vout 0 pwl(0 0 10u 1.2 125u 1.2 130u 0.9)
 VSENSE sense 0 pwl(0 0 10u 1.2)
-* vsg: off through the ramp, sweep 0.2 to 1.15 V, back, again at 0.9 V
+* vsg: off through the ramp, sweep 0.2 to 1.15 V, back, and again with vout at 0.9 V
 VSG vsg 0 pwl(0 0 20u 0 25u 0.2 120u 1.15 130u 0.2 135u 0.2 230u 1.15)
 EGATE gate 0 vin vsg 1
 
