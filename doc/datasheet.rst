@@ -217,7 +217,8 @@ Boost              Droop and rise detectors: a coupling capacitor into a common
                    dead zone first swings the detector's drain by 0.5 V, then is
                    mirrored k times, limited, and lags through two mirrors. The
                    slow path's comparators on fb at their fitted thresholds,
-                   with two lags; the sourcing clamp below its pass current;
+                   with two lags; the sourcing clamp, placed at 10 uA of pass
+                   current once the fit has seen it act between 5 and 20 uA;
                    the boost's current from the gate at rest
 Supply             VIN current beside the pass device, linear in the pass
                    current; pd switches the OTA and boost off and pulls the gate

@@ -274,7 +274,8 @@ def fit_boost(folder, levels):
     after = (time > rises[-1] + 20e-9) & (time < rises[-1] + 80e-9)
     out["kv"] = float(np.sum(sink[after] - np.interp(rises[-1], time, sink))
                       / -np.sum(gate[after] - np.interp(rises[-1], time, gate)))
-    # clamp: sourcing at the 5 uA and 20 uA gate levels against the 50 uA level
+    # clamp: sourcing at the 5 uA and 20 uA gate levels against the 50 uA level; once the clamp
+    # is seen to act between them, the model puts it at their geometric mean, 10 uA
     peak = {}
     for name, start in (("50u", rises[-1]), ("5u", 184e-6), ("20u", 194e-6)):
         keep = (time > start) & (time < start + 100e-9)
