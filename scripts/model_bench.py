@@ -151,6 +151,12 @@ def fit_core(folder, levels):
             text = simulate("fit/core_ac.sp", folder, dict(vsg_op=vsg, **flags))
             found[load, drive] = columns(folder / "core_ac.dat")
             found[load, "op"] = {name: echoed(text, "op_" + name) for name in ("ipass", "iota", "ivin", "fb")}
+            # a dead bias block or a pass current far from its level would fit a wrong OTA
+            target = LIGHT if load == "light" else FULL
+            if echoed(text, "op_ready") < float(os.environ["SIGNOFF_VDD"]) / 2:
+                raise BenchError(f"the bias block is not ready at the {load} operating point")
+            if not 0.8 * target < found[load, "op"]["ipass"] < 1.25 * target:
+                raise BenchError(f"the pass device carries {found[load, 'op']['ipass']:.3g} A at the {load} level")
     f = found["light", "sense"]["frequency"]
     w = 2 * np.pi * f
 
