@@ -15,8 +15,8 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $(PYTHON)
 
-# Simulate the regulator at tt and print VOUT at 10 uA and 1 mA
-run:
+# Simulate the regulator at tt and print VOUT at 10 uA and 1 mA; builds the drawn cells and the model first
+run: model layout
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	$(SIM) function --corner tt
@@ -34,17 +34,24 @@ model:
 	mkdir -p build/model
 	openvaf model/lomita_rail.va -o build/model/lomita_rail.osdi
 
-# Draw the core: build/gds/ldo_core.gds
+# Drawn cells, each by its own script under layout/; the macro lomita_rail joins the four leaves
+LAYOUT_CELLS := ldo_core ldo_bias ldo_boost ldo_cout lomita_rail
+
+# Draw every cell (build/gds/CELL.gds), the macro last, and write the LEF of the macro and of
+# the output array (build/lef/)
 layout:
-	python3 layout/ldo_core.py
+	for cell in $(LAYOUT_CELLS); do python3 layout/$$cell.py || exit 1; done
+	python3 scripts/write_lef.py build/gds/ldo_cout.gds --cell ldo_cout -o build/lef/ldo_cout.lef --ground vss
+	python3 scripts/write_lef.py build/gds/lomita_rail.gds --cell lomita_rail -o build/lef/lomita_rail.lef --power vin --ground vss --input vref pd --output-pin vout
 
-# The project's own check of LU.b and the wide-metal spacing on the drawn core
+# The project's own check of LU.b and the wide-metal spacing on every drawn cell
 rules: layout
-	python3 scripts/check_rules.py build/gds/ldo_core.gds --cell ldo_core
+	for cell in $(LAYOUT_CELLS); do python3 scripts/check_rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn core and of the macro for the documents
 layout-png: layout
 	python3 scripts/plot_layout.py build/gds/ldo_core.gds --cell ldo_core -o doc/ldo_core_layout.png
+	python3 scripts/plot_layout.py build/gds/lomita_rail.gds --cell lomita_rail -o doc/lomita_rail_layout.png --width 800 --height 500
 
 # Curves and results table of the datasheet, from a whole sign-off run of the regulator
 RUN ?= build/signoff/lomita_rail
@@ -67,12 +74,12 @@ cards:
 
 # Whole sign-off run of every configuration
 signoff: layout
-	for config in signoff/ldo_core.toml signoff/lomita_rail.toml signoff/lomita_rail_op.toml; do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # One bench at one corner: make sim BENCH=loop CORNER=tt
 BENCH ?= function
 CORNER ?= tt
-sim:
+sim: model layout
 	$(SIM) $(BENCH) --corner $(CORNER)
 
 # Crossings of the ranges, outside CI (about 10 minutes on 8 cores)

@@ -20,20 +20,27 @@ XCLP ibias_p 0 cparasitic c=20f
 XCON load_n 0 cparasitic c=5f
 XCOP load_p 0 cparasitic c=5f
 
+* bias core current: a replica of M1 held at the block's own node voltages carries M1's current;
+* the extracted block keeps its net names, not its device names
+Er1_d r1_d 0 xdut.follower_gate 0 1
+Er1_g r1_g 0 xdut.resistor_top 0 1
+Vprobe_ref r1_d r1_drain 0
+XR1 r1_drain r1_g 0 0 sg13_hv_nmos w=20u l=4u
+
 * gear: trapezoidal integration rings on the probe currents
 .options method=gear
 
 .control
 set num_threads=1
-save v(ready) @n.xdut.xm1.nsg13_hv_nmos[ids]
+save v(ready) i(vprobe_ref)
 tran 1n 60u 0 20n
 * A measure that fails keeps its start value 1e30, and its figure is not printed.
 let i_avg = 1e30
 let i_max = 1e30
 let i_min = 1e30
-meas tran i_avg avg @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
-meas tran i_max max @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
-meas tran i_min min @n.xdut.xm1.nsg13_hv_nmos[ids] from=40u to=60u
+meas tran i_avg avg i(vprobe_ref) from=40u to=60u
+meas tran i_max max i(vprobe_ref) from=40u to=60u
+meas tran i_min min i(vprobe_ref) from=40u to=60u
 * ready must rise after the release and stay high from 5 us after it to the end
 * The window is fixed, so a ready that rises late reads as a deep fall.
 let half = vdd_cs/2

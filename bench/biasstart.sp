@@ -22,15 +22,25 @@ XCLP ibias_p 0 cparasitic c=20f
 XCON load_n 0 cparasitic c=5f
 XCOP load_p 0 cparasitic c=5f
 
-* start-up and mirror currents
-* Read from the devices themselves; ldo_bias stays a schematic cell, so its device names hold.
+* start-up and mirror currents, from replicas held at the block's own node voltages (the
+* extracted block keeps its net names, not its device names): XMSE, in series with the start-up
+* device XMS, carries its current whatever XMS's gate does; M1 carries the bias core current
+Erse_s rse_vin 0 vin 0 1
+Erse_g rse_g 0 xdut.power_down 0 1
+Erse_d rse_d 0 xdut.startup_source 0 1
+Vprobe_start rse_vin rse_s 0
+XRSE rse_d rse_g rse_s rse_vin sg13_hv_pmos w=0.5u l=0.5u
+Er1_d r1_d 0 xdut.follower_gate 0 1
+Er1_g r1_g 0 xdut.resistor_top 0 1
+Vprobe_ref r1_d r1_drain 0
+XR1 r1_drain r1_g 0 0 sg13_hv_nmos w=20u l=4u
 
 * gear: trapezoidal integration rings on the probe currents
 .options method=gear
 
 .control
 set num_threads=1
-save v(vin) v(ready) i(vsup) i(vprobe_n) i(vprobe_p) @n.xdut.xms.nsg13_hv_pmos[ids] @n.xdut.xm1.nsg13_hv_nmos[ids]
+save v(vin) v(ready) i(vsup) i(vprobe_n) i(vprobe_p) i(vprobe_start) i(vprobe_ref)
 let tmax = ramp_cs/200
 if tmax > 0.5u
   let tmax = 0.5u
@@ -45,8 +55,8 @@ let i_n = 1e30
 let i_p = 1e30
 let i_vin = 1e30
 let t_ready = 1e30
-meas tran i_start avg @n.xdut.xms.nsg13_hv_pmos[ids] from=$&t_from to=$&t_end
-meas tran i_ref avg @n.xdut.xm1.nsg13_hv_nmos[ids] from=$&t_from to=$&t_end
+meas tran i_start avg i(vprobe_start) from=$&t_from to=$&t_end
+meas tran i_ref avg i(vprobe_ref) from=$&t_from to=$&t_end
 meas tran i_n avg i(vprobe_n) from=$&t_from to=$&t_end
 meas tran i_p avg i(vprobe_p) from=$&t_from to=$&t_end
 meas tran i_vin avg i(vsup) from=$&t_from to=$&t_end

@@ -16,12 +16,6 @@ XBIAS vin pd ibias_n ibias_p ready 0 ldo_bias
 XCORE vin vout sense vref gate fb ibias_n ibias_p ibias_b ready 0 ldo_core
 XBOOST vin vout fb vref gate ibias_b 0 ldo_boost
 XCOUT vout 0 ldo_cout
-XCWBN ibias_n 0 cparasitic c=20f
-XCWBP ibias_p 0 cparasitic c=20f
-XCWRDY ready 0 cparasitic c=20f
-XCWGATE gate 0 cparasitic c=20f
-XCWFB fb 0 cparasitic c=10f
-XCWBB ibias_b 0 cparasitic c=10f
 
 * break: sense follows vout at DC, with the test signal in series
 * The divider's 240 kOhm input against the output's few Ohm lets a series voltage break read the loop gain directly.

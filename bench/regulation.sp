@@ -19,7 +19,7 @@ XDUT vin vout vref pd 0 lomita_rail
 
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(vin) @n.xdut.xboost.xnls.nsg13_hv_nmos[ids] @n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]
+save v(vout) v(vin)
 tran 50n 270u 0 200n
 meas tran v18_light find v(vout) at=99u
 meas tran v18_full find v(vout) at=129u
@@ -33,25 +33,14 @@ echo "vout_v = $&v21_light"
 echo "vout_v = $&v21_full"
 echo "vout_v = $&v24_light"
 echo "vout_v = $&v24_full"
-* boost slow-path current at the six settled points
-* The fb-high switch feeds a x6 mirror into gate, so its share counts six times.
-let slow_path = max(abs(@n.xdut.xboost.xnls.nsg13_hv_nmos[ids]), 6 * abs(@n.xdut.xboost.xnhs.nsg13_hv_nmos[ids]))
-meas tran slow_18_light find slow_path at=99u
-meas tran slow_18_full find slow_path at=129u
-meas tran slow_21_full find slow_path at=169u
-meas tran slow_21_light find slow_path at=199u
-meas tran slow_24_light find slow_path at=239u
-meas tran slow_24_full find slow_path at=269u
-let slow_max = max(slow_18_light, slow_18_full)
-let slow_max = max(slow_max, slow_21_full)
-let slow_max = max(slow_max, slow_21_light)
-let slow_max = max(slow_max, slow_24_light)
-let slow_max = max(slow_max, slow_24_full)
-let slow_path_ua = slow_max * 1e6
-echo "slow_path_ua = $&slow_path_ua"
 let line_mv = (v24_full - v18_full) * 1000
 let load_mv = (v21_light - v21_full) * 1000
 echo "line_mv = $&line_mv"
 echo "load_mv = $&load_mv"
+* line regulation over 0.6 V at 1 mA, load regulation over 0.99 mA at 2.1 V
+let line_reg_mv_per_v = abs(line_mv) / 0.6
+let load_reg_mv_per_ma = abs(load_mv) / 0.99
+echo "line_reg_mv_per_v = $&line_reg_mv_per_v"
+echo "load_reg_mv_per_ma = $&load_reg_mv_per_ma"
 .endc
 .end

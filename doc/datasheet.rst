@@ -31,6 +31,35 @@ pd     input      power-down, active high, from 1.2 V logic (1.08 to 1.32 V high
 vss    ground
 =====  =========  =================================================================
 
+Outline and pins of the macro
+-----------------------------
+
+You place LOMITA-RAIL as one hard macro, ``lomita_rail``: 520 x 321.53 um
+(0.167 mm^2 on its outline). ``make layout`` draws it into
+``build/gds/lomita_rail.gds`` and writes its abstract,
+``build/lef/lomita_rail.lef``: the size, each pin on its own metal and every
+other metal of the macro under OBS, so your router keeps off it. The picture
+below is drawn from the built GDS by ``make layout-png``.
+
+.. image:: lomita_rail_layout.png
+
+=====  ==========  ======  ==========================================
+Pin    Layer       Edge    Place (um, from the lower left corner)
+=====  ==========  ======  ==========================================
+vin    TopMetal1   top     x 0 to 520, y 311.53 to 321.53
+vout   TopMetal1   left,   x 0 to 10 and 510 to 520, y 171 to 181
+                   right
+vss    TopMetal1   bottom  x 0 to 520, y 0 to 10
+vref   Metal3      top     x 173.95 to 174.95, y 320.53 to 321.53
+pd     Metal3      top     x 53.85 to 54.85, y 320.53 to 321.53
+=====  ==========  ======  ==========================================
+
+vin, vout and vss are 10 um wide on TopMetal1, so that 1 mA drops under 1 mV
+along the macro. vout is the TopMetal1 strap between the row of blocks and the
+capacitor array; the regulator senses VOUT on that strap, so take your load
+from either end of it. vref and pd reach only gates: a narrow Metal3 line is
+enough.
+
 Operating conditions
 --------------------
 
@@ -91,7 +120,8 @@ table names that folder. Rows marked "Model" come from the ``model`` bench of
 the same run. Every other bench of that run simulates the transistors, with the drawn core
 (``ldo_core``: the OTA, the pass device, the Miller network and the divider)
 extracted with its wiring capacitance, and the bias, boost and output
-capacitor as schematics. A figure taken at 10 uA and 1 mA, or over several
+capacitor extracted too, each drawn block on its own, joined by the
+schematic top level. A figure taken at 10 uA and 1 mA, or over several
 steps, shows the worse of them. The quiescent current and the model's
 undershoot against the transistors are rows at tt alone, where the
 specification sets them ("no row there" at the other corners). You regenerate the table and the
@@ -99,6 +129,16 @@ curves from a new whole run with ``make datasheet`` (``RUN`` names the run
 folder).
 
 .. include:: datasheet_results.rst
+
+The second table gives the figures by which you compare regulators, each at
+one nominal point a corner, from the same run: line regulation in mV/V (VOUT
+at 1 mA, VIN 1.8 to 2.4 V, bench ``regulation``), load regulation in mV/mA
+(VOUT at the corner's VIN, 10 uA to 1 mA, the same bench), the dropout at 1 mA
+(VIN falling 0.8 V in 1 ms from the corner's level; the dropout is VIN - VOUT
+where VOUT has fallen 2% below its settled level, bench ``dropout``) and the
+output noise integrated from 10 Hz to 100 kHz at 1 mA (``.noise`` at the
+settled operating point, the 10 kOhm of the reference's source included,
+bench ``noise``). The typical column is the tt corner.
 
 Typical curves
 --------------

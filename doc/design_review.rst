@@ -152,3 +152,33 @@ A third review read the whole regulator at transistor level as first built, with
      - Project rows
      - Soft start: the boost's fb-low sink takes its gate from a diode with 0.34 pF fed 0.125 uA, so it comes on over about 3 us after a release of pd
      - Bench ``enable`` at 10 uA and 1 mA, rows ``enable_peak`` and ``enable_settle``: peak 1.208, 1.212 and 1.218 V, settling 8.8, 9.9 and 8.0 us (the bias block now holds the OTA's tail off until its mirror conducts, so the soft start runs its full 3 us). Met. Power-up settling on the 10 us ramp: 12.3, 16.4 and 10.4 us (limit 20). At the eight crossings, the mixed corners included: peak 1.215 V, settling 10.2 us at worst (``make crossings`` on this tree).
+
+Review of the landed regulator
+------------------------------
+
+A fourth review, held on the regulator as landed with its core drawn and extracted, ran cases beside the benches on the extracted core and found the release side without margin (R9 to R11). Each finding is listed with the run that now covers it. Figures are given at tt, ss_cold and ff_hot; unless an entry names another run, they come from the whole CI run named in the README, in which ``signoff run signoff/lomita_rail.toml`` simulates the four drawn leaves extracted, joined by the schematic top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R9
+     - Six 1 mA pulses of 100 ns every 200 ns from a 10 uA base: VOUT falls 204.6 mV at ff_hot, the minima falling pulse by pulse, because each edge leaves the other path's coupling node displaced
+     - Project rows
+     - Cross-resets in the boost: an x1 copy of the droop diode on the rise path's coupling node and an x1 copy of the rise diode on the droop path's, so each path is re-armed by the edge that disarms it
+     - Bench ``train`` from 10 and 50 uA, rows ``train_drop`` and ``train_peak``: TRAIN_FIGURES
+   * - R10
+     - A release from 1 mA to 10 uA at ss, 105 C, 2.4 V recovers in 1074 ns; no crossing was slow and hot, or fast and cold, or had its passives crossed
+     - Crossings
+     - ``make crossings`` gains ss at 105 C and 2.4 V, ff at -40 C and 1.8 V, and the two passives crossed against each other at sf (105 C, 1.8 V) and fs (-40 C, 2.4 V): fourteen crossings
+     - ``make crossings`` once before the boost and the bias block were drawn (boost as schematic with the cross-resets and the clamp of R11; the bias block drawn for the later crossings of the run), 532 row figures: at ss, 105 C, 2.4 V the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed. The release to 10 uA at ff, 105 C, 1.8 V recovered in 1350 ns (lowest VOUT 1.1765 V, 0.5 mV under the 2% band): the return path stops at the clamp's level, now 5.5 uA instead of 9 uA. A return path with a replica of its own, stopping near 10 uA, with the rise path's common gate at 1 uA, mended it on the schematic boost (639 ns) but not on the drawn one (1944 ns at ff_hot, see the design failures); it is not in the design, and the case stays in ``signoff/pending`` with its figure. ``ready`` rose at VIN 1.643 V at ss, 105 C, 2.4 V on the drawn bias block (wiring on ``enable``); XCE is now 38 fF, and ``ready`` rises at 1.539 V there. The brown-out bench at fs, -40 C, 2.4 V, fast resistors and slow capacitors stopped on a time step too small at 603 us (floating metal of the drawn bias block); every simulation now has 1 TOhm from each node to ground, and that bench reads VOUT 1.2002 V, peak 1.258 V. The stretch goal for the undershoot (120 mV) is missed at seven crossings (137.8 mV at worst, fs_hot_low_vin); it gates nothing. CROSSING_FINAL
+   * - R11
+     - The boost's clamp tripped at 9.0 to 9.2 uA of pass current with about 12% sigma, 3 sigma from the light-load pass current; a 3 sigma draw stretched the 10 uA release at ss_cold to 1790 ns
+     - Project row
+     - A 1:30 replica of eight pass fingers and a 0.18 uA sink: the clamp trips near 5.5 uA with half the sigma
+     - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: CLAMP_FIGURES. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met.

@@ -549,3 +549,147 @@ was not positive. Both model decks (``ac.sp``, ``records.sp``) now take the
 operating point from a 60 us transient in which the sources rise over 20 us,
 as at power-up; on the same ff_hot card VOUT reads 1.2011 V at 10 uA and the
 phase margins 61.1 and 94.5 deg.
+
+Boost: a train of short pulses ratchets the rail down
+-----------------------------------------------------
+Six 1 mA pulses of 100 ns every 200 ns from a 10 uA base dropped VOUT
+204.6 mV at ff_hot (limit 200), the minima falling pulse by pulse. Cause:
+each edge leaves the coupling node of the opposite path displaced. A falling
+vout pulls rise_source down through C2 and a rising vout pushes
+droop_source up through C1; 100 ns later the next edge finds its path's
+coupling node far from its rest, so the droop path fires late and weak and
+the rise path drives the gate all the way back to light load on every
+release. Fix: cross-resets, one x1 copy of each detector's diode on the
+other path's coupling node (XPRD from the droop diode onto rise_source,
+XNDR from the rise diode onto droop_source), so each path is re-armed by
+the edge that disarms it. Train at ff_hot: 146.2 and 139.1 mV from 10 and
+50 uA, peak 1.253 V (``signoff sim`` of ``train``, boost as schematic).
+Sizes tried on the same run: XNDR alone at 0.5 um 170 mV, at 1 um 145 mV
+with the peak at 1.311 V, at 2 um 144 mV with the peak at 1.360 V; XNDR
+1 um with XPRD 0.5 um 145.4 mV, peak 1.277 V; XNDR and XPRD 1 um, kept.
+
+Boost: the sourcing clamp near the light-load pass current
+-----------------------------------------------------------
+The clamp tripped at 9.2, 9.0 and 8.2 uA of pass current (tt, ss_cold,
+ff_hot) with about 12% sigma, too close to the lightest pass current
+(about 10.5 uA once the divider draws 0.5 uA): a 3 sigma draw left the
+clamp reading 'under 10 uA' at the settled minimum load, and the release
+to 10 uA at ss_cold then recovered in 1790 ns. Fix: a 1:30 replica of eight
+pass fingers (half the sigma of the former two) and its sink at 0.18 uA, so
+the clamp trips at 5.7, 5.8 and 4.9 uA (bench ``clamp``); the sink's copy
+of the vout sink goes from 1:40 to 1:10 to keep the same taper of sourcing.
+
+Release peak at ff_hot above the 1.30 V aim
+-------------------------------------------
+The release from 1 mA to 10 uA peaks at 1.313 V at ff_hot with the
+cross-resets (1.296 V at tt, 1.286 V at ss_cold), above the 1.30 V that
+would leave room for the drawn boost and the mixed corners (the row's
+limit, 1.32 V, is met). Attempt 1: the clamp and cross-reset changes above,
+1.3126 V. Attempt 2: the rise path's output mirror doubled (XPR2 at eight
+times its diode), 1.3108 V: 2 mV for twice the mirror's capacitance on
+the gate; not kept. Attempt 3: C2 at 40 x 40 um, 1.3072 V (2 mV). Attempt
+4: the rise path's common gate at 1 uA instead of 0.5 uA (its dead-zone sink
+at 1.5 uA), so that it takes up a release sooner: 1.3022 V on the schematic
+boost, but with the deeper sag that follows on the drawn boost (see the note
+on the return path) it was not kept. The drawn boost adds about 10 mV
+(1.3196 V at ff_hot with the four leaves extracted). The figure stays
+reported as a target not reached at ff_hot.
+
+Bias block layout: open sources and a split node
+------------------------------------------------
+LVS of the first drawing found the PMOS sources off vin and the NMOS sources
+off vss: the sources' Metal1 stubs ended at the tap's Activ edge, while the
+tap PCell insets its Metal1 by 0.08 um. Each stub now runs 0.3 um into its
+tap. LVS also found follower_gate in two pieces: the lane from XMCB's drain
+to XMS's drain had no via stack on XMCB's drain; it has one now.
+
+Bias block layout: DRC of the first drawing
+-------------------------------------------
+NW.e1 (the top tap row had 0.3 um of NWell beside it: it now starts at
+x 1.0), NW.f1 (the ptap row 0.6 um from the column's well: it now ends at
+x 53.2), NBL.b (the kit grows buried layer under NWell wider than 3 um, and a
+tap's own buried layer left a 1.36 um notch: the NWell now runs 1.3 um past
+that tap), TM1.a (the 2 x 2 um MIM PCell draws a 1.26 um top plate: a
+1.64 um TopMetal1 strip covers it), Pin.f (the ready pin was wider than its
+Metal4 line: a 2 um line under it).
+
+Bias benches on the drawn block
+-------------------------------
+``biasstart`` and ``biasrelease`` read the start-up device and M1 by
+instance name; the extracted block names its devices X0 to X60, so their
+rows read 'not measured'. They now read replicas held at the block's own
+node voltages, whose names the extraction keeps. The first replica copied
+XMS with its gate on ``started``, so it could not see the planted fault that
+rewires that gate (0% with ``startup_never_off`` in place); the replica is
+now of XMSE, in series with XMS, which carries its current whatever XMS's
+gate does (81% with the fault, 3.4e-7% without, at tt).
+
+Ready late at ss, 105 C, 2.4 V on the drawn bias block
+------------------------------------------------------
+With the bias block drawn, ``ready`` rose at VIN 1.64 V at ss_hot_high_vin and
+1.60 V at ss_cold_high_vin (limit 1.6 V); the schematic had read 1.58 V. None of
+the detectors was late: the loop regulated and ``fault`` fell within 0.1 V of
+the release of pd, as before. The release itself was late, at VIN 1.52 V
+instead of 1.45 V: the drawing puts 22 fF of wiring from ``enable`` to vss
+against the 13 fF of XCE that lifts it with VIN, so at 105 C ``enable`` lagged
+VIN by half. XCE is now 5 x 5 um, 38 fF, and ``ready`` rises at 1.54 V at both
+crossings (1.56 V at ss_cold, 1.41 V at tt and ff_hot). Taking XMDF's 30 um2
+gate off ``enable`` instead released pd at VIN 1.0 V at ss_hot, before the
+mirror ran; the supply check then passed with no sink, ``ready`` rose at
+1.19 V and VOUT peaked at 1.43 V.
+
+Time step too small on slow VIN ramps with the drawn bias block
+---------------------------------------------------------------
+With the bias block drawn, the dropout bench at tt (VIN falling 0.8 V in
+1 ms) stopped at 974 us, and the brown-out bench at the crossing
+fs_cold_fast_res_slow_cap at 603 us, each with 'timestep too small' at vin.
+The extracted block holds 18 metal pieces that touch no device (one beside
+each rppd segment's head), tied only through wiring capacitance and the
+extraction's 1e15 Ohm; with them taken out of the netlist the dropout bench
+ran (181.4 mV). Fix: every regulator simulation now has rshunt=1e12, 1 TOhm
+from each node to ground (under 2 pA at any node), which gives those pieces
+a path: 181.4 mV again, the same to 0.01 mV.
+
+Release to light load at ff, 105 C, 1.8 V: the return path stops at the clamp
+------------------------------------------------------------------------------
+With the clamp lowered to 5.5 uA (R11), the return path, which the clamp
+also stops, leaves the pass device short after a release to 10 uA: at the
+crossing ff_hot_low_vin VOUT sinks to 1.1765 V and recovers in 1350 ns
+(``make crossings``, boost as schematic). Attempt 1: a return path of its own
+level, a 1:120 replica with an 83 nA sink, so that it stops near 10 uA:
+1.1791 V, 554 ns on the schematic boost. Attempt 2: the same with the rise
+path's common gate at 1 uA and the clamp's copy of the vout sink at 1:6.7:
+639 ns at that crossing and 635 ns at ff_hot on the schematic boost, but
+1944 ns at ff_hot with the boost drawn (lowest VOUT 1.164 V): the drawn
+mirrors let the gate run further up, and the pass device stays off for
+1.4 us. Attempt 3, on the extracted boost's netlist with sizes changed in
+place (release to 10 uA at ff_hot): the return path's own level alone,
+1549 ns (VOUT stays above the band longer); the rise path at 0.75 or 1 uA
+with the clamp's copy at 1:5 to 1:10, 1649 to 1873 ns; only the former
+sizes (0.5 uA, 1:10, the return path stopped by the clamp) hold ff_hot, at
+710 ns. The boost keeps its former sizes, and the crossing's case stays in
+``signoff/pending`` with its figure.
+
+Boost layout: comparators slowed by their drawn loads
+-----------------------------------------------------
+The first drawing put the comparators' load mirrors (XNL3/4, XNH3/4) 90 um
+above their pairs, joined through the block's spine. The decision nodes
+carried 72 and 77 fF (2 fF had been estimated), and the release to 10 uA at
+tt recovered in 1657 ns; with that wiring taken out of the extracted netlist
+it recovered in 534 ns. The loads are now upright fingers under their pairs,
+with short links to the output strip: 43 and 31 fF, and 645 ns at tt.
+
+Boost layout: release peak raised by the mirror wiring
+------------------------------------------------------
+source_mirror and sink_mirror first ran through the spine (41 and 35 fF),
+and the release peak at tt was 12.6 mV over the schematic's. Taking the
+vout_mirror and source_mirror wiring out of the extracted netlist took
+7.3 mV off it. Both nets now go straight up between strips (24 and 26 fF):
+1.3059 V at tt and 1.3196 V at ff_hot.
+
+Boost layout: DRC of the first drawing
+--------------------------------------
+pSD.b (a 0.22 um gap beside the sideways XPCG: one pSD rectangle now covers
+each PMOS group), V3.b (two Via3 drops of one net 0.23 to 0.32 um apart: the
+script now refuses them), NW.f1 (0.6 um from NWell to the next ptap: now
+0.7 um).

@@ -7,17 +7,22 @@ XM2 mirror_gate follower_gate resistor_top vss sg13_hv_nmos w=20u l=2u ; W/L 10:
 XM3 mirror_gate mirror_gate vin vin sg13_hv_pmos w=20u l=4u           ; W/L 5: Vsg 0.86 V at 1 uA ss_cold leaves M2 0.23 V
 XM4 follower_gate mirror_gate vin vin sg13_hv_pmos w=20u l=4u         ; matches M3, 1:1
 XCC follower_gate vss cap_cmim w=18u l=18u                             ; 0.5 pF: dominant pole of the M1-M2 loop, ahead of the 0.4 pF at resistor_top
-XR1 resistor_top resistor_1 vss rppd w=0.5u l=146u b=0                ; 8 segments, 600 kOhm: 1 uA at tt; +170 ppm/K
-XR2 resistor_1 resistor_2 vss rppd w=0.5u l=146u b=0                  ; segment 2 of 8
-XR3 resistor_2 resistor_3 vss rppd w=0.5u l=146u b=0                  ; segment 3 of 8
-XR4 resistor_3 resistor_4 vss rppd w=0.5u l=146u b=0                  ; segment 4 of 8
-XR5 resistor_4 resistor_5 vss rppd w=0.5u l=146u b=0                  ; segment 5 of 8
-XR6 resistor_5 resistor_6 vss rppd w=0.5u l=146u b=0                  ; segment 6 of 8
-XR7 resistor_6 resistor_7 vss rppd w=0.5u l=146u b=0                  ; segment 7 of 8
-XR8 resistor_7 vss vss rppd w=0.5u l=146u b=0                         ; segment 8 of 8
-XCW1 mirror_gate vss cparasitic c=10f                                 ; estimate: six PMOS gates and wiring
-XCW2 resistor_top vss cparasitic c=10f                                ; estimate: resistor head and wiring
-XCW3 follower_gate vss cparasitic c=3f                                ; estimate: M2 gate wiring
+XR1 resistor_top resistor_1 vss rppd w=0.5u l=73u b=0                 ; 16 segments, 600 kOhm: 1 uA at tt; +170 ppm/K
+XR2 resistor_1 resistor_2 vss rppd w=0.5u l=73u b=0                   ; segment 2 of 16
+XR3 resistor_2 resistor_3 vss rppd w=0.5u l=73u b=0                   ; segment 3 of 16
+XR4 resistor_3 resistor_4 vss rppd w=0.5u l=73u b=0                   ; segment 4 of 16
+XR5 resistor_4 resistor_5 vss rppd w=0.5u l=73u b=0                   ; segment 5 of 16
+XR6 resistor_5 resistor_6 vss rppd w=0.5u l=73u b=0                   ; segment 6 of 16
+XR7 resistor_6 resistor_7 vss rppd w=0.5u l=73u b=0                   ; segment 7 of 16
+XR8 resistor_7 resistor_8 vss rppd w=0.5u l=73u b=0                   ; segment 8 of 16
+XR9 resistor_8 resistor_9 vss rppd w=0.5u l=73u b=0                   ; segment 9 of 16
+XR10 resistor_9 resistor_10 vss rppd w=0.5u l=73u b=0                 ; segment 10 of 16
+XR11 resistor_10 resistor_11 vss rppd w=0.5u l=73u b=0                ; segment 11 of 16
+XR12 resistor_11 resistor_12 vss rppd w=0.5u l=73u b=0                ; segment 12 of 16
+XR13 resistor_12 resistor_13 vss rppd w=0.5u l=73u b=0                ; segment 13 of 16
+XR14 resistor_13 resistor_14 vss rppd w=0.5u l=73u b=0                ; segment 14 of 16
+XR15 resistor_14 resistor_15 vss rppd w=0.5u l=73u b=0                ; segment 15 of 16
+XR16 resistor_15 vss vss rppd w=0.5u l=73u b=0                        ; segment 16 of 16
 
 * outputs
 XMON ibias_n mirror_gate vin vin sg13_hv_pmos w=20u l=4u              ; copy of M3: 1 uA out to the core's NMOS diode
@@ -33,13 +38,11 @@ XMSE startup_source power_down vin vin sg13_hv_pmos w=0.5u l=0.5u     ; switch, 
 XMDC sense mirror_gate vin vin sg13_hv_pmos w=20u l=4u                ; copy of M3: 1 uA against the fixed sink
 XMDF sense enable vss vss sg13_hv_nmos w=0.3u l=100u                  ; fixed sink, 0.2 to 0.4 uA: under half the copy
 XMCS sense power_down vss vss sg13_hv_nmos w=0.5u l=0.5u              ; holds sense low in power-down
-XCW4 sense vss cparasitic c=3f                                        ; estimate: inverter gate and wiring
 XMI1N idle sense vss vss sg13_hv_nmos w=0.5u l=0.5u                   ; inverter, minimum NMOS
 XMI1P idle sense vin vin sg13_hv_pmos w=2u l=0.5u                     ; strong PMOS: idle follows VIN first on a ramp
 XCI idle vin cap_cmim w=2u l=2u                                       ; 6 fF: idle rides up with a fast VIN ramp
 XMI2N started idle vss vss sg13_hv_nmos w=1u l=0.5u                   ; holds started low while idle is weak
 XMI2P started idle vin vin sg13_hv_pmos w=0.5u l=1u                   ; weak PMOS, enough for the start-up gate
-XCW7 started vss cparasitic c=2f                                      ; estimate: start-up gate and wiring
 
 * regulation detector: ready
 * The M1 copy conducts only once the Vgs/R loop regulates (M1 carries femtoamps while the
@@ -51,7 +54,6 @@ XMRV fault supply_ok regulating vss sg13_hv_nmos w=1u l=0.5u          ; switch: 
 XMRM regulating resistor_top vss vss sg13_hv_nmos w=10u l=2u          ; copy of M1 at its W/L 5, quarter gate: off until the loop regulates
 XMRR fault enable vin vin sg13_hv_pmos w=0.5u l=0.5u                  ; holds fault at VIN in power-down
 XCF fault vin cap_cmim w=2u l=2u                                      ; 6 fF: fault rides up with a fast VIN ramp
-XCW8 fault vss cparasitic c=3f                                        ; estimate: inverter gate and wiring
 XMRN ready fault vss vss sg13_hv_nmos w=1u l=0.5u                     ; ready low while fault is high, also at VIN 1.15 V
 XMRQ ready fault vin vin sg13_hv_pmos w=1u l=0.5u                     ; drives the 20 fF ready line and the OTA's hold gate
 
@@ -63,14 +65,11 @@ XMVP supply_ok power_down vin vin sg13_hv_pmos w=0.3u l=25u           ; 0.1 uA a
 XMVQ supply_ref mirror_gate vin vin sg13_hv_pmos w=2u l=4u            ; 1:10 copy of M3: 0.08 to 0.11 uA
 XMVD supply_ref supply_ref vss vss sg13_hv_nmos w=2u l=4u             ; diode for it
 XMVN supply_ok supply_ref vss vss sg13_hv_nmos w=2u l=4u              ; 1:1 of the diode: the sink the long PMOS must outrun
-XCW9 supply_ok vss cparasitic c=2f                                    ; estimate: switch gate and wiring
-XCW10 supply_ref vss cparasitic c=2f                                  ; estimate: two NMOS gates and wiring
 
 * power-down level shift
 XMLI enable pd vss vss sg13_hv_nmos w=1u l=0.5u                       ; W/L 2: pd 1.08 V at ss_cold sinks 19 uA against the pull-up
 XMLP enable pd vin vin sg13_hv_pmos w=0.3u l=50u                      ; gate at pd: 7 nA at tt with pd high, 0.2 uA pull-up with pd low
-XCE enable vin cap_cmim w=3u l=3u                                     ; 13 fF: enable follows a 10 us VIN ramp before the pull-up wakes
-XCW5 enable vss cparasitic c=3f                                       ; estimate: five gates and wiring
+XCE enable vin cap_cmim w=5u l=5u                                     ; 38 fF, past the 22 fF of wiring to vss: enable follows a 10 us VIN ramp before the pull-up wakes
 XMPIN power_down enable vss vss sg13_hv_nmos w=0.5u l=0.5u            ; VIN-level power-down, minimum inverter
 XMPIP power_down enable vin vin sg13_hv_pmos w=1u l=0.5u              ; twice the NMOS for a middle trip point
 

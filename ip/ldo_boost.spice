@@ -44,6 +44,8 @@ XPDT droop_drain bias_p vin vin sg13_hv_pmos w=6u l=4u ng=3
 XPD1 droop_drain droop_drain vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 * four fingers: x4
 XPD2 sink_mirror droop_drain vin vin sg13_hv_pmos w=4u l=0.5u ng=4
+* 1u/0.5u: x1 of the droop diode, gives back to rise_source what a falling vout pulls through C2, so the rise path is armed when the release comes
+XPRD rise_source droop_drain vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 * two fingers of 1u/0.5u diode
 XND1 sink_mirror sink_mirror vss vss sg13_hv_nmos w=2u l=0.5u ng=2
 * twelve fingers: x6, 80 uA peak from gate with Vgs near 0.8 V
@@ -77,6 +79,8 @@ XNRT rise_drain ibias_b vss vss sg13_hv_nmos w=3u l=4u ng=3
 XNR1 rise_drain rise_drain vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * four fingers: x4
 XNR2 source_mirror rise_drain vss vss sg13_hv_nmos w=4u l=0.5u ng=4
+* 1u/0.5u: x1 of the rise diode, takes back from droop_source what a rising vout pushes through C1, so the droop path is armed when the next droop comes
+XNDR droop_source rise_drain vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * two fingers of 2u/0.5u diode
 XPR1 source_mirror source_mirror vin vin sg13_hv_pmos w=4u l=0.5u ng=2
 * twelve fingers: x6, 70 uA peak into gate
@@ -89,13 +93,13 @@ XNVD vout_mirror vout_mirror vss vss sg13_hv_nmos w=2u l=0.5u ng=2
 * sixteen fingers: x8, x32 of the rise diode, near half the 70 uA gate kick taken from vout
 XNVO vout vout_mirror vss vss sg13_hv_nmos w=16u l=0.5u ng=16
 
-* sourcing clamp at 10 uA pass current
-* two 2.5u fingers of the pass array: 1:120 replica on gate
-XPREP clamp gate vin vin sg13_hv_pmos w=5u l=0.5u ng=2
-* 1u/12u: 83 nA, 10 uA / 120; clamp falls once the replica carries less
-XNCR clamp ibias_b vss vss sg13_hv_nmos w=1u l=12u ng=1
-* 1u/10u: 1:40 of the output sink diode, 40 nA per uA of sourcing; raises the clamp's threshold while the boost sources, so sourcing tapers off before the gate passes the 10 uA level
-XNCV clamp vout_mirror vss vss sg13_hv_nmos w=1u l=10u ng=1
+* sourcing clamp near 5.5 uA of pass current
+* eight 2.5u fingers of the pass array: 1:30 replica on gate
+XPREP clamp gate vin vin sg13_hv_pmos w=20u l=0.5u ng=8
+* 1u/5u: 0.18 uA, 5.5 uA / 30; clamp falls once the replica carries less
+XNCR clamp ibias_b vss vss sg13_hv_nmos w=1u l=5u ng=1
+* 2u/5u: 1:10 of the output sink diode, 0.1 uA per uA of sourcing; raises the clamp's threshold while the boost sources, so sourcing tapers off before the gate passes the clamp's level
+XNCV clamp vout_mirror vss vss sg13_hv_nmos w=2u l=5u ng=1
 * 4u/0.5u: shorts source_mirror to vin, stops rise and slow-high sourcing
 XPSH source_mirror clamp vin vin sg13_hv_pmos w=4u l=0.5u ng=2
 
@@ -170,37 +174,5 @@ XRBS ret_bias clamp vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XRBN ret_bias held_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * eight fingers of the diode: x8, about 4 uA from gate, slow enough for the clamp to stop it at the 10 uA level
 XRS3 gate ret_bias vss vss sg13_hv_nmos w=8u l=1u ng=8
-
-* wire loads
-* bias lines: 100 um each across the block
-XCWBN ibias_b vss cparasitic c=10f
-XCWBP bias_p vss cparasitic c=10f
-XCWCN cg_n vss cparasitic c=10f
-XCWCP cg_p vss cparasitic c=10f
-* coupling nodes: 20 um from each cmim to its common gate
-XCWDS droop_source vss cparasitic c=3f
-XCWRS rise_source vss cparasitic c=3f
-XCWLS line_source vss cparasitic c=3f
-* mirror nodes: 40 um to the output devices beside the pass array
-XCWDD droop_drain vss cparasitic c=3f
-XCWLN line_drain vss cparasitic c=3f
-XCWSM sink_mirror vss cparasitic c=5f
-XCWRD rise_drain vss cparasitic c=3f
-XCWSO source_mirror vss cparasitic c=5f
-* clamp node: 30 um from the replica to the shunt
-XCWCL clamp vss cparasitic c=3f
-* soft-start node: 20 um to the sink
-XCWSS soft_n vss cparasitic c=2f
-* comparator nodes: 20 um each
-XCWLD low_decision vss cparasitic c=2f
-XCWHD high_decision vss cparasitic c=2f
-XCWLR low_ref vss cparasitic c=2f
-XCWHR high_ref vss cparasitic c=2f
-* output sink mirror: 30 um beside the rise output mirror
-XCWVM vout_mirror vss cparasitic c=3f
-
-* return path nodes: 20 um each
-XCWHN held_n vss cparasitic c=2f
-XCWRB ret_bias vss cparasitic c=2f
 
 .ends ldo_boost

@@ -19,14 +19,4 @@ XBOOST vin vout fb vref gate ibias_b vss ldo_boost
 * output capacitor array
 XCOUT vout vss ldo_cout
 
-* wire loads
-* bias lines: 200 um each from the bias block to the core
-XCWBN ibias_n vss cparasitic c=20f
-XCWBP ibias_p vss cparasitic c=20f
-XCWRDY ready vss cparasitic c=20f
-* boost lines: 100 um each from the core's edge to the boost
-XCWGATE gate vss cparasitic c=20f
-XCWFB fb vss cparasitic c=10f
-XCWBB ibias_b vss cparasitic c=10f
-
 .ends lomita_rail

@@ -14,11 +14,14 @@ HEADER = "row,where,value,unit,netlist"
 
 
 def full_run(tmp_path, extra=()):
-    """A values.csv with 1.0 and 2.0 for every listed figure at every corner, then extra lines."""
+    """A values.csv with 1.0 and 2.0 for every listed figure at every corner, 3.0 for each
+    figure of comparison, then extra lines."""
     lines = [HEADER]
     for row in dict.fromkeys(figure[0] for figure in datasheet_table.FIGURES):
         for corner in datasheet_table.CORNERS:
             lines += [f"{row},{corner},1.0,V,schematic", f"{row},{corner} iload=1e-05,2.0,V,schematic"]
+    for row, _, _ in datasheet_table.COMPARE:
+        lines += [f"{row},{corner},3.0,mV,schematic" for corner in datasheet_table.CORNERS]
     lines += list(extra)
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
@@ -63,11 +66,42 @@ def test_known_values_reach_the_table(tmp_path):
     result = run(values, output)
     assert result.returncode == 0, result.stderr
     table = output.read_text()
-    assert cells(table, "Undershoot, 50 uA to 1 mA in 10 ns") == ["V", "200 max", "118.6", "2", "132.56"]
-    assert cells(table, "Phase margin, 10 uA and 1 mA") == ["V", "45 min", "1", "58.2", "1"]
-    assert cells(table, "VOUT, VIN 1.8 to 2.4 V, 10 uA to 1 mA, 30 mismatch samples: lowest")[2:] == ["1"] * 3
-    assert cells(table, "VOUT, the same: highest")[2:] == ["2"] * 3
-    assert cells(table, "Quiescent current at 10 uA load")[2:] == ["2", "no row there", "no row there"]
+    assert cells(table, "Undershoot, 50 uA to 1 mA in 10 ns") == ["V", "200 max", "119", "2.00", "133"]
+    assert cells(table, "Phase margin, 10 uA and 1 mA") == ["V", "45 min", "1.00", "58.2", "1.00"]
+    assert cells(table, "VOUT, VIN 1.8 to 2.4 V, 10 uA to 1 mA, 30 mismatch samples: lowest")[2:] == ["1.00"] * 3
+    assert cells(table, "VOUT, the same: highest")[2:] == ["2.00"] * 3
+    assert cells(table, "Quiescent current at 10 uA load")[2:] == ["2.00", "no row there", "no row there"]
+
+
+@pytest.mark.parametrize("value, text", [(58.285, "58.3"), (1.2001, "1.20"), (0.000198658, "0.000199"),
+                                         (1234.0, "1230"), (-96.55, "-96.5"), (182.4, "182"), (0.0, "0")])
+def test_three_significant_figures(value, text):
+    assert datasheet_table.three(value) == text
+
+
+def test_comparison_table_puts_each_corner_in_its_column(tmp_path):
+    # unequal values at the three corners: a swapped column fails
+    values = full_run(tmp_path)
+    text = values.read_text()
+    text = text.replace("dropout,tt,3.0,", "dropout,tt,182.4,").replace(
+        "dropout,ss_cold,3.0,", "dropout,ss_cold,335.2,").replace("dropout,ff_hot,3.0,", "dropout,ff_hot,96.55,")
+    values.write_text(text)
+    output = tmp_path / "results.rst"
+    result = run(values, output)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    start = lines.index("     - Typical (tt)")
+    assert lines[start:start + 4] == ["     - Typical (tt)", "     - ss_cold", "     - ff_hot", "     - Limit"]
+    row = lines.index("   * - Dropout at 1 mA: VIN - VOUT where VOUT is 2 % low")
+    assert [line.removeprefix("     - ") for line in lines[row + 1:row + 6]] == ["mV", "182", "335", "96.5", "600 max"]
+
+
+def test_comparison_figure_with_two_values_fails(tmp_path):
+    output = tmp_path / "results.rst"
+    result = run(full_run(tmp_path, ["output_noise,tt iload=1e-05,30.0,mV,schematic"]), output)
+    assert result.returncode != 0
+    assert "output_noise" in result.stderr
+    assert not output.exists()
 
 
 def test_first_line_names_the_run(tmp_path):

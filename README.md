@@ -32,7 +32,7 @@ Each block is one SPICE subcircuit under `ip/`, with the reason for each size be
 | lomita_rail | vin vout vref pd vss | top level: ldo_bias, ldo_core, ldo_boost, ldo_cout, with sense tied to vout |
 | ldo_core | vin vout sense vref gate fb ibias_n ibias_p ibias_b ready vss | ldo_ota, ldo_pass, ldo_miller, ldo_divider: the drawn core; gate, fb and ibias_b are ports for ldo_boost |
 | ldo_ota | vin inp inn out ibias_n ibias_p ibias_b ready replica vout vss | folded-cascode OTA, PMOS pair W/L 350, adaptive tail (2.5 uA + 5 x replica, clamped near 30 uA, on a small fast gate) and sinks, plain PMOS mirror load, replica cascode held at vout by a diode fed 1:8 of the replica current and 20 nA, ready pull-up on the gate, follower that holds vout at 0 V when the gate falls at the release of pd |
-| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), line path (1 pF from VIN into a common-gate NMOS, onto the droop path's sink), slow path (two comparators at about +-19 mV on fb, 10 uA, the fb-low sink soft-started over about 3 us), sourcing clamp at the 10 uA gate level, a 6 to 14 uA sink from vout while fb is high, and a return path that sinks about 4 uA from the gate for about 1.5 us after fb leaves its high band while the pass device carries under 10 uA |
+| ldo_boost | vin vout fb vref gate ibias_b vss | droop path (1 pF into a common-gate NMOS, x24 sink), rise path (1.5 pF, x24 source into the gate and a mirrored sink from vout), line path (1 pF from VIN into a common-gate NMOS, onto the droop path's sink), slow path (two comparators at about +-19 mV on fb, 10 uA, the fb-low sink soft-started over about 3 us), sourcing clamp that trips near 5.5 uA of pass current (a 1:30 replica of the pass device), cross-resets that re-arm each coupling node after the opposite edge (so a train of pulses finds both paths ready), a 6 to 14 uA sink from vout while fb is high, and a return path that sinks about 4 uA from the gate for about 1.5 us after fb leaves its high band while the pass device carries under 10 uA |
 | ldo_pass | vin gate vout replica | pass PMOS 600u/0.5u in 240 fingers, replica of one finger |
 | ldo_miller | gate vout vss | Cc 10 pF of cap_cmim in series with Rz 4 kOhm of rppd |
 | ldo_divider | sense fb vss | eight 30 kOhm rhigh units, 1:1, 5 uA, with 1 pF across the upper half |
@@ -103,9 +103,19 @@ The upper rows are the specification's, the lower ones (from the core alone on) 
 
 ## Layout
 
-The core that the specification names (the OTA, the pass device, the Miller network and the divider) is drawn by one klayout.db script a block under `layout/`, with the kit's PCells, and joined by `layout/ldo_core.py` (`make layout` writes `build/gds/ldo_core.gds`). `layout/kit.py` holds the kit's layer numbers and the few drawing steps that every block shares (placing a PCell, a gate contact, a via stack, a pin).
+Every block is drawn by one klayout.db script under `layout/`, with the kit's PCells: the core's four blocks (joined by `layout/ldo_core.py`), the bias block, the boost and the output array, and `layout/lomita_rail.py` joins the four leaves into the macro that a chip places. `make layout` writes `build/gds/CELL.gds` for each and the macro's LEF, `build/lef/lomita_rail.lef` (its size, each pin on its own metal, every other metal under OBS). `layout/kit.py` holds the kit's layer numbers and the few drawing steps that every block shares (placing a PCell, a gate contact, a via stack, a pin).
 
-![The drawn core](doc/ldo_core_layout.png)
+![The macro lomita_rail](doc/lomita_rail_layout.png)
+
+The macro is 520 x 321.53 um, 0.167 mm^2 on its outline. Its top row holds the bias block, the boost and the core side by side; the output array lies under the full width. VIN runs along the top edge and vss along the bottom edge on 10 um of TopMetal1; vout is the array's 10 um TopMetal1 strap between the row and the array, and the core's divider reads vout there (sense is routed to the array's strap, not to the pass drain). The bias lines cross the boost on Metal4; gate and fb run from the boost's right edge to the core on Metal5 and Metal4, 0.2 um wide.
+
+| Pin | Layer | Edge | Place (um, from the lower left corner) |
+|---|---|---|---|
+| vin | TopMetal1 | top | 0 to 520, 311.53 to 321.53 |
+| vout | TopMetal1 | left and right | 0 to 10 and 510 to 520, 171 to 181 |
+| vss | TopMetal1 | bottom | 0 to 520, 0 to 10 |
+| vref | Metal3 | top | 173.95 to 174.95, 320.53 to 321.53 |
+| pd | Metal3 | top | 53.85 to 54.85, 320.53 to 321.53 |
 
 | Block | Size | Matching |
 |---|---|---|
@@ -114,16 +124,25 @@ The core that the specification names (the OTA, the pass device, the Miller netw
 | ldo_miller | 100 x 84 um | four 41 um cmim units, bottom plates on vout, Rz on the gate side |
 | ldo_divider | 63 x 53 um | eight rhigh units in common centroid (U L L U U L L U) with a dummy at each end, fb tapped at the centre, Cff with its top plate on fb |
 | ldo_core | 343 x 140 um, 48,004 um^2 | the OTA on the left, a routing column, the pass device with the Miller network below it, the divider under the OTA; vin on TopMetal1 |
+| ldo_bias | 60 x 140 um, 8,390 um^2 | M3, M4 and their copies (XMON, XMDC) as eight fingers on one gate, M3 and M4 on one centroid, XMRP and XMVQ at its ends; M1 and XMOP as A B B A with XMRM on the same gate bar; the 600 kOhm rppd as one serpentine of 16 segments with a dummy at each end; the start-up device about 80 um from the mirror |
+| ldo_boost | 115 x 140 um, 16,080 um^2 | both comparator pairs D A B B A D in their tails' wells, their load mirrors A B A B A A B A B A under them; droop, rise, line and output-sink mirrors with the diode fingers among the outputs; MIM bottom plates on vout, VIN and vss; the clamp section (its 1:30 replica of the pass device) at the right edge, beside the core |
+| ldo_cout | 520 x 181 um | 25 cmim units of 52 x 52 um in 9 x 3 places (the middle row's ends left free), bottom plates joined in one Metal5 sheet on vss, top plates in one TopMetal1 sheet on vout |
 
-The core passes the kit's DRC with no error and matches `ip/ldo_core.spice` in LVS (`signoff run signoff/ldo_core.toml`). The kit's DRC deck misses two rules that the specification asks for: LU.b (it passes an N+ area that is only partly within 20 um of a tie) and the spacing beside wide metal (it passes two wide lines that face each other too closely). `scripts/check_rules.py` measures both on the built GDS (`make rules`, run by CI), and both stay in `signoff/pending` as 'tool:' rows.
+Each drawn cell passes the kit's DRC with no error and matches its schematic in LVS: the core in `signoff/ldo_core.toml`, the bias block, the boost and the array each in a configuration of its own, and the macro against `ip/lomita_rail.spice` in `signoff/lomita_rail_macro.toml`. The kit's DRC deck misses two rules that the specification asks for: LU.b (it passes an N+ area that is only partly within 20 um of a tie) and the spacing beside wide metal (it passes two wide lines that face each other too closely). `scripts/check_rules.py` measures both on every drawn cell and on the macro (`make rules`, run by CI), and both stay in `signoff/pending` as 'tool:' rows.
+
+Where each row is judged: the rows of `signoff/lomita_rail_macro.toml` (phase margin at 10 uA and 1 mA, undershoot, the release peaks, PSRR at 10 kHz, the train's drop) on the whole extracted macro, with the routes between the blocks; every other row of the regulator in `signoff/lomita_rail.toml`, on the four leaves extracted one by one and joined by the schematic top level, which holds no wire load of its own.
 
 ## Configurations
 
 | Configuration | Kind | Simulates | Holds |
 |---|---|---|---|
 | `signoff/ldo_core.toml` | analog | the extracted core alone, on bench bias currents, with the 100 pF array | DRC, LVS, extraction; the core's phase margin at 10 uA and its operating point; the planted layout fault `divider_tap_off` |
-| `signoff/lomita_rail.toml` | models | the whole regulator with the extracted core; ldo_bias, ldo_boost and ldo_cout as schematics | every row of the specification and the design's own rows |
-| `signoff/lomita_rail_op.toml` | models | the whole regulator as schematics | rows that read operating points of devices inside ldo_core (headroom, replica drain, folding current), which the extracted core renumbers; the extraction adds only capacitance, so the DC points are the schematic's |
+| `signoff/ldo_bias.toml` | analog | the extracted bias block alone, on the OTA's bias diodes | DRC, LVS, extraction; ibias_n and ibias_p after a VIN ramp |
+| `signoff/ldo_boost.toml` | analog | the extracted boost alone, its gate held near its light-load level | DRC, LVS, extraction; the current it draws from the gate for a 100 mV droop; the planted fault `droop_sink_on_vout` |
+| `signoff/ldo_cout.toml` | analog | the extracted output array alone | DRC, LVS, extraction, its LEF; its capacitance at 10 kHz |
+| `signoff/lomita_rail.toml` | models | the whole regulator: the four leaves extracted, joined by the schematic top level | every row of the specification and the design's own rows; the planted faults `startup_never_off`, `startup_held_off` and `droop_sink_on_vout` |
+| `signoff/lomita_rail_macro.toml` | analog | the whole macro extracted at once, with the routes between the blocks | DRC, LVS, extraction and LEF of the macro; phase margin, undershoot, release peaks, PSRR and the pulse train on it |
+| `signoff/lomita_rail_op.toml` | models | the whole regulator as schematics | rows that read operating points of devices inside the blocks (headroom, replica drain, folding current, the boost's slow path), which the extraction renumbers; the extraction adds only capacitance, so the DC points are the schematic's |
 
 ## Using it
 
@@ -131,12 +150,12 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3
 
 | Command | What it does |
 |---|---|
-| `make run` | simulates the whole regulator at tt and prints VOUT at 10 uA and 1 mA (the `function` bench) |
+| `make run` | builds what it needs (the compiled model and the drawn cells), then simulates the whole regulator at tt and prints VOUT at 10 uA and 1 mA (the `function` bench); the first command on a fresh clone |
 | `make test` | sets up a Python environment in `build/venv` and runs the tests (the command that `.ci/run` calls) |
 | `make sim BENCH=loop CORNER=ff_hot` | one bench at one corner, with its deck and log left under `build/signoff` |
-| `make layout` | draws the core into `build/gds/ldo_core.gds` |
-| `make rules` | the project's own LU.b and wide-metal spacing check on the drawn core |
-| `make layout-png` | redraws `doc/ldo_core_layout.png` from the built GDS |
+| `make layout` | draws every block and the macro into `build/gds/` and writes the LEF of the macro and of the array into `build/lef/` |
+| `make rules` | the project's own LU.b and wide-metal spacing check on every drawn cell and the macro |
+| `make layout-png` | redraws `doc/ldo_core_layout.png` and `doc/lomita_rail_layout.png` from the built GDS |
 | `make signoff` | the whole sign-off run of every configuration |
 | `make model` | compiles the Verilog-A macromodel with OpenVAF into `build/model/lomita_rail.osdi` |
 | `make datasheet RUN=build/signoff/lomita_rail` | redraws the datasheet's curves (`doc/plots/`) and its results table (`doc/datasheet_results.rst`) from a whole sign-off run |
@@ -146,13 +165,26 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3
 
 To simulate the regulator in a deck of your own, include `ip/lomita_rail.spice`, which includes its blocks, and load the kit's corner libraries for MOS (hv), resistors and capacitors.
 
+Without the sign-off command you can run any bench with plain ngspice: `bench/corners/` holds one short include file a corner (`tt.spice`, `ss_cold.spice`, `ff_hot.spice`) with the kit's `.lib` lines for hv MOS, resistors and capacitors, the corner's temperature, its `vdd` and `vlogic`, and the lines that load the kit's compact models. Give it after the bench, so that its parameters take the place of the bench's, from the project's root:
+
+```
+PDK=ihp-sg13g2 ngspice -b bench/noise.sp bench/corners/ss_cold.spice
+```
+
+This runs the blocks as schematics (`ip/`), not the drawn and extracted cells; a bench with a swept parameter (`iload`, `ilow`, `ibase`) runs at the value its `.param` line gives. At tt the line above prints `noise_uvrms = 26.122`.
+
 ## Benches
 
 The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` through 0.5 Ohm with 100 pF of supply pad and bond capacitance, vref at 0.6 V through 10 kOhm and pd from `{vlogic}` with 1 ns edges. The load is a current sink with compliance, i = iload(t) x min(1, max(0, v(vout)/0.2)), with 10 ns edges, so an unpowered output reads near 0 V. Transient benches start from a real VIN ramp, and idle currents come from settled transients.
 
 | Bench | Measures |
 |---|---|
-| regulation | VOUT at VIN 1.8, 2.1, 2.4 V and 10 uA, 1 mA; slow-path current at the settled points |
+| regulation | VOUT at VIN 1.8, 2.1, 2.4 V and 10 uA, 1 mA; line regulation (mV/V) and load regulation (mV/mA) |
+| slowpath | the same stimulus: the boost's slow-path current at the settled points (schematic only) |
+| dropout | VIN falling slowly from the corner's level at 1 mA: VIN - VOUT where VOUT has fallen 2% |
+| noise | output noise from 10 Hz to 100 kHz at 1 mA, `.noise` at the settled operating point |
+| train | six 1 mA pulses of 100 ns every 200 ns from 10 or 50 uA: drop below the base level, peak |
+| clamp | load falling slowly to below the divider's current: the pass current at which the boost's sourcing clamp trips |
 | headroom | slow load sweep from 0 to 1 mA: least Vds over Vdsat of the OTA's signal-path devices and the boost's bias sinks, the replica drain's distance from vout at 10 uA and 1 mA, least folding-branch current (schematic only) |
 | function | pd high, release, 10 uA, 1 mA, pd high again: VOUT in each state, VIN current with pd high |
 | loop | loop gain broken between vout and sense by a series source: phase margin, unity-gain frequency, gain margin |
