@@ -17,18 +17,18 @@ VPASS pass_drain vout 0
 XBOOST vin vout fb vref gate ibias_b 0 ldo_boost
 XCOUT vout 0 ldo_cout
 
-* load from 15 uA at 30 us down to a 6 uA source at 90 us, which takes the pass
-* current below the divider's own at every corner
-VILOAD iload 0 pwl(0 15u 30u 15u 90u -6u)
+* load from 8 uA at 25 us down to a 6 uA source at 65 us (0.35 uA/us, slow against the
+* clamp's response), which takes the pass current below the divider's own at every corner
+VILOAD iload 0 pwl(0 8u 25u 8u 65u -6u)
 BLOAD vout 0 i = v(iload) * min(1, max(0, v(vout) / 0.2))
 
 .options method=gear reltol=1e-4
 .control
 save v(vout) v(vin) v(xboost.clamp) i(vpass)
-tran 10n 90u 0 50n
+tran 20n 65u 0 100n
 meas tran vout_lowest min v(vout)
 let half = v(vin) / 2
-meas tran t_trip when v(xboost.clamp)=half fall=1 from=30u
+meas tran t_trip when v(xboost.clamp)=half fall=1 from=25u
 meas tran i_trip find i(vpass) at=t_trip
 let clamp_trip_ua = i_trip * 1e6
 echo "clamp_trip_ua = $&clamp_trip_ua"

@@ -16,7 +16,9 @@ BLOAD vout 0 i = 1m * min(1, max(0, v(vout) / 0.2))
 
 XDUT vin vout vref pd 0 lomita_rail
 
-.options method=gear reltol=1e-4
+* rshunt: 10 GOhm from every node to ground (0.24 nA at VIN); with the drawn boost the
+* transient otherwise stops with a time step too small where VIN falls through about 1.56 V
+.options method=gear reltol=1e-4 rshunt=1e10
 .control
 save v(vout) v(vin) v(xdut.ready)
 tran 50n 1.3m 0 500n

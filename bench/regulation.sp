@@ -3,7 +3,7 @@ LOMITA-RAIL regulation: VIN 1.8, 2.1, 2.4 V at 10 uA and 1 mA
 .include ip/lomita_rail.spice
 
 * supply levels, 10 us ramps between them
-VSUPPLY vin_src 0 pwl(0 0 10u 1.8 130u 1.8 140u 2.1 200u 2.1 210u 2.4)
+VSUPPLY vin_src 0 pwl(0 0 10u 1.8 65u 1.8 75u 2.1 120u 2.1 130u 2.4)
 RSUPPLY vin_src vin 0.5
 * supply pad and bond capacitance
 CSUPPLY vin 0 100p
@@ -11,8 +11,8 @@ VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 VPD pd 0 pwl(0 {vlogic} 1u {vlogic} 1.001u 0)
 
-* load toggles between 10 uA and 1 mA inside each supply level
-VILOAD iload 0 pwl(0 10u 100u 10u 100.01u 1m 170u 1m 170.01u 10u 240u 10u 240.01u 1m)
+* load toggles between 10 uA and 1 mA inside each supply level, each level held 20 us or more
+VILOAD iload 0 pwl(0 10u 45u 10u 45.01u 1m 95u 1m 95.01u 10u 150u 10u 150.01u 1m)
 BLOAD vout 0 i = v(iload) * min(1, max(0, v(vout) / 0.2))
 
 XDUT vin vout vref pd 0 lomita_rail
@@ -20,13 +20,13 @@ XDUT vin vout vref pd 0 lomita_rail
 .options method=gear reltol=1e-4
 .control
 save v(vout) v(vin)
-tran 50n 270u 0 200n
-meas tran v18_light find v(vout) at=99u
-meas tran v18_full find v(vout) at=129u
-meas tran v21_full find v(vout) at=169u
-meas tran v21_light find v(vout) at=199u
-meas tran v24_light find v(vout) at=239u
-meas tran v24_full find v(vout) at=269u
+tran 100n 170u 0 500n
+meas tran v18_light find v(vout) at=44.9u
+meas tran v18_full find v(vout) at=64.9u
+meas tran v21_full find v(vout) at=94.9u
+meas tran v21_light find v(vout) at=119.9u
+meas tran v24_light find v(vout) at=149.9u
+meas tran v24_full find v(vout) at=169.9u
 echo "vout_v = $&v18_light"
 echo "vout_v = $&v18_full"
 echo "vout_v = $&v21_light"

@@ -1,4 +1,4 @@
-LOMITA-RAIL slow path: the boost's slow-path current at the settled points of the regulation bench
+LOMITA-RAIL slow path: the boost's slow-path current at six settled points (VIN 1.8, 2.1, 2.4 V; 10 uA and 1 mA)
 .param vdd=2.1 vlogic=1.2
 .include ip/lomita_rail.spice
 

@@ -693,3 +693,31 @@ pSD.b (a 0.22 um gap beside the sideways XPCG: one pSD rectangle now covers
 each PMOS group), V3.b (two Via3 drops of one net 0.23 to 0.32 um apart: the
 script now refuses them), NW.f1 (0.6 um from NWell to the next ptap: now
 0.7 um).
+
+Planted faults of the bias block: two drawings at once
+------------------------------------------------------
+In the first whole run with the bias block drawn, the sign-off built the
+copies of two planted faults at the same time, each by running
+``layout/ldo_bias.py``; one build stopped with 'No such file or directory:
+/tmp/bondpad_code_pre.py'. The kit's PCell library writes and then deletes
+fixed file names in the temporary folder while it loads, so each script
+deleted the other's file. ``layout/kit.py`` now gives each drawing script a
+temporary folder of its own before it loads the library.
+
+Model bench on the drawn boost
+------------------------------
+The model bench took the coupling capacitors' areas from the boost's netlist
+by instance name (XC1, XC2); the extracted boost names its devices by number,
+and the bench stopped ('no instance XC1'), taking the model's rows and the
+planted fault ``droop_sink_on_vout`` with it. It now finds them by their
+nets: the MIM between droop_source and vout, and between rise_source and
+vout.
+
+Dropout bench: time step too small with the drawn boost
+-------------------------------------------------------
+With all four leaves drawn, the dropout bench at tt stopped at 974 us (VIN
+1.56 V, falling) with a time step too small at vin, with 1 TOhm from each
+node to ground; with the boost as its schematic, or with 10 GOhm from each
+node, it ran (181.35 and 181.79 mV). The deck now sets 10 GOhm for itself
+(0.24 nA at VIN 2.4 V); the other benches keep 1 TOhm, so that the VIN
+current with pd high, 14 to 140 nA, is not moved.

@@ -1,7 +1,10 @@
 # Layout kit for the LOMITA-RAIL blocks on IHP SG13G2
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[0:0] = [os.path.join(KLAYOUT, "python"),
@@ -10,6 +13,10 @@ sys.path[0:0] = [os.path.join(KLAYOUT, "python"),
 import klayout.db as db  # noqa: E402
 
 sys.modules.setdefault("pya", db)
+# The kit's PCell library writes and deletes fixed file names in the temporary folder while it
+# loads, so two scripts that draw at once would delete each other's: each gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lomita-pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 # Layers (layer, datatype)

@@ -91,14 +91,18 @@ def subcircuit(path, name):
     return lines[start[0]:stop + 1]
 
 
-def mim_area(lines, instance):
-    """Drawn area of one cap_cmim instance, um^2."""
+def mim_area(lines, plate):
+    """Drawn area of the cap_cmim between plate and vout, um^2: found by its nets, as the
+    extracted boost renames its devices."""
+    areas = []
     for line in lines:
         words = line.split()
-        if words and words[0].lower() == instance.lower():
+        if len(words) > 3 and "cap_cmim" in words and sorted(words[1:3]) == sorted([plate, "vout"]):
             size = dict(word.split("=") for word in words if "=" in word)
-            return float(size["w"].rstrip("u")) * float(size["l"].rstrip("u"))
-    raise BenchError(f"no instance {instance}")
+            areas.append(float(size["w"].rstrip("u")) * float(size["l"].rstrip("u")))
+    if not areas:
+        raise BenchError(f"no cap_cmim between {plate} and vout")
+    return sum(areas)
 
 
 def fit_pass(folder, ut):
@@ -241,7 +245,7 @@ def fit_boost(folder, levels):
     keep = (time > 120.1e-6) & (time < 120.4e-6)
     ctotal = float(np.mean(sink[keep])) / (-0.06 / 0.5e-6)
     lines = subcircuit(folder / "cells.spice", "ldo_boost")
-    share = mim_area(lines, "XC1") / (mim_area(lines, "XC1") + mim_area(lines, "XC2"))
+    share = mim_area(lines, "droop_source") / (mim_area(lines, "droop_source") + mim_area(lines, "rise_source"))
     out["c1"], out["c2"] = ctotal * share, ctotal * (1 - share)
 
     # slow path: levels after the 150 mV droop and the 100 mV rise, thresholds on the slow ramps

@@ -201,15 +201,30 @@ def test_model_card_names_only_parameters_of_the_model():
 
 def test_subcircuit_and_mim_area_read_a_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other a b\nXC1 a b cap_cmim w=5u l=5u\n.ends\n"
-                       ".subckt ldo_boost a b\nXC1 a b cap_cmim w=26u l=26u\nXC2 a b cap_cmim w=32u l=32u\n.ends\n")
+    netlist.write_text(".subckt other droop_source vout\nXC1 droop_source vout cap_cmim w=5u l=5u\n.ends\n"
+                       ".subckt ldo_boost droop_source rise_source vout vin\n"
+                       "XC1 droop_source vout cap_cmim w=26u l=26u\nXC2 rise_source vout cap_cmim w=32u l=32u\n"
+                       "XCL line_source vin cap_cmim w=26u l=26u\n.ends\n")
     lines = model_bench.subcircuit(netlist, "ldo_boost")
-    assert model_bench.mim_area(lines, "XC1") == pytest.approx(676)
-    assert model_bench.mim_area(lines, "XC2") == pytest.approx(1024)
+    assert model_bench.mim_area(lines, "droop_source") == pytest.approx(676)
+    assert model_bench.mim_area(lines, "rise_source") == pytest.approx(1024)
     with pytest.raises(model_bench.BenchError):
         model_bench.subcircuit(netlist, "ldo_core")
     with pytest.raises(model_bench.BenchError):
-        model_bench.mim_area(lines, "XC3")
+        model_bench.mim_area(lines, "line_source")
+
+
+def test_mim_area_finds_extracted_units_by_their_nets(tmp_path):
+    # an extracted block names devices by number, may turn a plate's terminals round and may
+    # split one capacitor into units: the area is summed over them
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ldo_boost vout droop_source rise_source\n"
+                       "X77 droop_source vout cap_cmim l=26u w=26u\n"
+                       "X597 vout rise_source cap_cmim l=32u w=16u\nX598 rise_source vout cap_cmim l=32u w=16u\n"
+                       "Cw1 droop_source vout 1e-15\n.ends\n")
+    lines = model_bench.subcircuit(netlist, "ldo_boost")
+    assert model_bench.mim_area(lines, "droop_source") == pytest.approx(676)
+    assert model_bench.mim_area(lines, "rise_source") == pytest.approx(1024)
 
 
 def test_echoed_values_and_failed_logs():
