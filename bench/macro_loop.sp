@@ -23,7 +23,7 @@ VINJECT inject 0 dc 0 ac 1
 .control
 set num_threads=1
 * operating point from a settled transient, as in the loop bench
-optran 0 0 0 50n 150u 0
+optran 0 0 0 50n 80u 0
 op
 let vout_op = v(vout)
 echo "vout_op_v = $&vout_op"

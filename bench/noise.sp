@@ -15,9 +15,9 @@ XDUT vin vout vref pd 0 lomita_rail
 
 .options method=gear reltol=1e-4
 .control
-* The operating point comes from a transient of 150 us in steps of 50 ns at most,
+* The operating point comes from a transient of 80 us in steps of 50 ns at most,
 * as in the supply rejection bench: the DC iteration fails on the bias loop.
-optran 0 0 0 50n 150u 0
+optran 0 0 0 50n 80u 0
 op
 let vout_op = v(vout)
 echo "vout_op_v = $&vout_op"

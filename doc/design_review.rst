@@ -182,3 +182,8 @@ A fourth review, held on the regulator as landed with its core drawn and extract
      - Project row
      - A 1:30 replica of eight pass fingers and a 0.18 uA sink: the clamp trips near 5.5 uA with half the sigma
      - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: CLAMP_FIGURES. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met.
+   * - P4
+     - The macro's outline would be 0.22 mm^2 with the array beside the row; a clamp replica inside the pass array would route the clamp node 260 to 370 um to the boost
+     - Area, release
+     - The array under the full width (520 x 181 um) and the row of bias, boost and core above it: 520 x 321.53 um, 0.167 mm^2 on the outline. The clamp's 1:30 replica stays in the boost's clamp section at its right edge, beside the core, so the clamp node stays inside the boost (13.5 fF of wiring); it sits about 250 um from the pass array, so a gradient between the two is not covered by the replica's size
+     - The macro's LEF, checked by ``signoff run signoff/lomita_rail_macro.toml`` (size 520 x 321.53 um); the release rows on the whole extracted macro in the same run: MACRO_FIGURES

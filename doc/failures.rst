@@ -721,3 +721,11 @@ node to ground; with the boost as its schematic, or with 10 GOhm from each
 node, it ran (181.35 and 181.79 mV). The deck now sets 10 GOhm for itself
 (0.24 nA at VIN 2.4 V); the other benches keep 1 TOhm, so that the VIN
 current with pd high, 14 to 140 nA, is not moved.
+
+Slow path bench: time step too small in two mismatch samples
+------------------------------------------------------------
+Moved to the operating-point configuration (schematics), the slow path
+bench stopped in two of 90 mismatch samples (tt samples 9 and 28) at
+10.85 us, the end of the VIN ramp, with a time step too small at vin. With
+1 TOhm from each node to ground, as in the regulator's configuration, both
+ran (slow path 1.4e-6 and 7.1e-7 uA); that configuration now sets it too.

@@ -203,43 +203,32 @@ The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` 
 | core_loop | ldo_core alone on bench bias currents with the 100 pF array, loop broken at sense: phase margin at 10 uA (configuration `ldo_core`) |
 | model | a command bench (`scripts/model_bench.py`): block decks of the core, the boost, the bias block and the capacitor array (`model/fit/`), the fit of the macromodel, then the model and the transistors under one stimulus (`model/bench/`): undershoot and its error, recovery, load and line regulation, and the model's phase margins and PSRR |
 
-The bias benches load the pins with the OTA's own bias diodes and the lines' capacitance. The loop and psrr benches take their operating point from a 150 us transient, because the DC iteration fails on the bias loop. Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
+The bias benches load the pins with the OTA's own bias diodes and the lines' capacitance. The loop, psrr and noise benches take their operating point from an 80 us transient, because the DC iteration fails on the bias loop. Settling and recovery times are measured by `scripts/measure.py` from the waveform that the bench writes into its own run folder.
 
 ## Crossings
 
-The three corners of the sign-off pair slow devices with low VIN, cold and slow passives, and fast devices with high VIN, heat and fast passives. `make crossings` (`sweeps/crossings.toml`) runs the benches biasstart, biasrelease, function, loop, psrr, loadstep, burst, powerup, brownout, linestep, release and enable at eight corners that cross those pairings, on the extracted core:
+The three corners of the sign-off pair slow devices with low VIN, cold and slow passives, and fast devices with high VIN, heat and fast passives. `make crossings` (`sweeps/crossings.toml`) runs the benches biasstart, biasrelease, function, loop, psrr, loadstep, burst, powerup, brownout, linestep, release, enable and train at fourteen corners that cross those pairings (`JOBS`, `CORNERS` and `BENCHES` narrow a run):
 
-| Corner | Process | VIN | Temperature | Passives |
-|---|---|---|---|---|
-| ff_hot_low_vin | ff | 1.8 V | 105 C | fast |
-| ss_cold_high_vin | ss | 2.4 V | -40 C | slow |
-| ss_cold_fast_passives | ss | 1.8 V | -40 C | fast |
-| ff_hot_slow_passives | ff | 2.4 V | 105 C | slow |
-| sf_cold_high_vin | sf | 2.4 V | -40 C | slow |
-| fs_cold_high_vin | fs | 2.4 V | -40 C | slow |
-| sf_hot_low_vin | sf | 1.8 V | 105 C | fast |
-| fs_hot_low_vin | fs | 1.8 V | 105 C | fast |
+| Corner | Process | VIN | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| ff_hot_low_vin | ff | 1.8 V | 105 C | fast | fast |
+| ss_cold_high_vin | ss | 2.4 V | -40 C | slow | slow |
+| ss_cold_fast_passives | ss | 1.8 V | -40 C | fast | fast |
+| ff_hot_slow_passives | ff | 2.4 V | 105 C | slow | slow |
+| sf_cold_high_vin | sf | 2.4 V | -40 C | slow | slow |
+| fs_cold_high_vin | fs | 2.4 V | -40 C | slow | slow |
+| sf_hot_low_vin | sf | 1.8 V | 105 C | fast | fast |
+| fs_hot_low_vin | fs | 1.8 V | 105 C | fast | fast |
+| ss_hot_high_vin | ss | 2.4 V | 105 C | slow | slow |
+| ff_cold_low_vin | ff | 1.8 V | -40 C | fast | fast |
+| sf_hot_slow_res_fast_cap | sf | 1.8 V | 105 C | slow | fast |
+| sf_hot_fast_res_slow_cap | sf | 1.8 V | 105 C | fast | slow |
+| fs_cold_slow_res_fast_cap | fs | 2.4 V | -40 C | slow | fast |
+| fs_cold_fast_res_slow_cap | fs | 2.4 V | -40 C | fast | slow |
 
-The regulation, quiescent, biaspins and headroom benches are not run there. In the last run, on this tree (with the boost's return path and the bias order at the release of pd), every row was met at all eight crossings except the stretch goal for the undershoot:
+The regulation, quiescent, biaspins, clamp (a row of 30 mismatch samples) and headroom benches are not run there. The whole run took about 90 minutes at two benches at a time. CROSSINGS_RESULTS
 
-| Figure | Limit | Worst over the eight crossings | Where |
-|---|---|---|---|
-| Phase margin at 10 uA | 45 deg min | 53.0 | ss_cold_fast_passives |
-| PSRR at 10 kHz | 40 dB min | 42.3 | ff_hot_slow_passives |
-| Undershoot | 200 mV max (stretch 120) | 141 | fs_hot_low_vin |
-| Recovery / release recovery from 1 mA to 50 uA | 1000 ns max | 498 / 579 | ff_hot_slow_passives |
-| Release recovery from 1 mA to 10 uA | 1000 ns max | 844 | ff_hot_slow_passives |
-| Lowest VOUT after a release to 10 uA | 1.16 V min | 1.183 | ff_hot_low_vin |
-| Release peak / burst release peak | 1.32 V max | 1.313 / 1.317 | sf_hot_low_vin |
-| Burst drop | 200 mV max | 162 | fs_hot_low_vin |
-| Line step, rise / fall | 200 mV max | 146 / 166 | ff_hot_slow_passives |
-| Enable peak / settling | 1.32 V / 20 us max | 1.215 / 10.2 | ff_hot_slow_passives |
-| Power-up settling / peak | 20 us / 1.32 V max | 14.4 / 1.218 | ss_cold_fast_passives / fs_cold_high_vin |
-| VIN when ready rises | 1.6 V max | 1.578 | ss_cold_fast_passives |
-| Brown-out peak | 1.32 V max | 1.275 | ff_hot_slow_passives |
-| VIN current with pd high | 1 uA max | 0.141 | ff_hot_slow_passives |
-
-The crossings are not in CI. The stretch goal for the undershoot is missed at four of them (141 mV at fs_hot_low_vin, 135 at sf_hot_low_vin and ff_hot_low_vin, 128 at ff_hot_slow_passives); a stretch row gates nothing.
+The crossings are not in CI.
 
 ## Documents
 
