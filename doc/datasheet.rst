@@ -138,7 +138,32 @@ at 1 mA, VIN 1.8 to 2.4 V, bench ``regulation``), load regulation in mV/mA
 where VOUT has fallen 2% below its settled level, bench ``dropout``) and the
 output noise integrated from 10 Hz to 100 kHz at 1 mA (``.noise`` at the
 settled operating point, the 10 kOhm of the reference's source included,
-bench ``noise``). The typical column is the tt corner.
+bench ``noise``). The typical column is the tt corner. At the dropout point
+the bias block's ``ready`` reads 0.34, 0.53 and 0.21 V (tt, ss_cold,
+ff_hot), below VIN/2: the supply check has let go as well, so the figure is
+the VIN at which the regulator stops holding 1 mA, by whichever of the two
+comes first.
+
+On the whole macro
+~~~~~~~~~~~~~~~~~~
+
+The rows above simulate the four drawn blocks each extracted on its own,
+joined by the schematic top level. The figures that hang on the routes
+between the blocks are judged again on the whole macro, extracted at once
+with those routes (``signoff run signoff/lomita_rail_macro.toml`` in the same
+CI run); the loop is broken there between vout and the divider's head in a
+copy of the extracted netlist.
+
+============================================  ===========  =======  =======  =======
+Figure                                        Limit        tt       ss_cold  ff_hot
+============================================  ===========  =======  =======  =======
+Phase margin at 10 uA / 1 mA, deg             45 min       58.0 /   60.1 /   58.9 /
+                                                           96.8     103      87.7
+Undershoot, 50 uA to 1 mA, mV                 200 max      134      120      149
+Release peak, 1 mA to 10 or 50 uA, V          1.32 max     1.305    1.295    1.319
+PSRR at 10 kHz, 1 mA, dB                      40 min       45.5     46.3     44.4
+Drop under the pulse train, mV                200 max      146      138      161
+============================================  ===========  =======  =======  =======
 
 Typical curves
 --------------

@@ -171,19 +171,19 @@ A fourth review, held on the regulator as landed with its core drawn and extract
      - Six 1 mA pulses of 100 ns every 200 ns from a 10 uA base: VOUT falls 204.6 mV at ff_hot, the minima falling pulse by pulse, because each edge leaves the other path's coupling node displaced
      - Project rows
      - Cross-resets in the boost: an x1 copy of the droop diode on the rise path's coupling node and an x1 copy of the rise diode on the droop path's, so each path is re-armed by the edge that disarms it
-     - Bench ``train`` from 10 and 50 uA, rows ``train_drop`` and ``train_peak``: TRAIN_FIGURES
+     - Bench ``train`` from 10 and 50 uA, rows ``train_drop`` and ``train_peak``: drop 146, 138 and 161 mV, peak 1.250, 1.245 and 1.268 V; on the whole extracted macro (``signoff run signoff/lomita_rail_macro.toml``) the drop is the same, 146, 138 and 161 mV. Met. Before the fix: 204.6 mV at ff_hot, 175 mV at tt
    * - R10
      - A release from 1 mA to 10 uA at ss, 105 C, 2.4 V recovers in 1074 ns; no crossing was slow and hot, or fast and cold, or had its passives crossed
      - Crossings
      - ``make crossings`` gains ss at 105 C and 2.4 V, ff at -40 C and 1.8 V, and the two passives crossed against each other at sf (105 C, 1.8 V) and fs (-40 C, 2.4 V): fourteen crossings
-     - ``make crossings`` once before the boost and the bias block were drawn (boost as schematic with the cross-resets and the clamp of R11; the bias block drawn for the later crossings of the run), 532 row figures: at ss, 105 C, 2.4 V the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed. The release to 10 uA at ff, 105 C, 1.8 V recovered in 1350 ns (lowest VOUT 1.1765 V, 0.5 mV under the 2% band): the return path stops at the clamp's level, now 5.5 uA instead of 9 uA. A return path with a replica of its own, stopping near 10 uA, with the rise path's common gate at 1 uA, mended it on the schematic boost (639 ns) but not on the drawn one (1944 ns at ff_hot, see the design failures); it is not in the design, and the case stays in ``signoff/pending`` with its figure. ``ready`` rose at VIN 1.643 V at ss, 105 C, 2.4 V on the drawn bias block (wiring on ``enable``); XCE is now 38 fF, and ``ready`` rises at 1.539 V there. The brown-out bench at fs, -40 C, 2.4 V, fast resistors and slow capacitors stopped on a time step too small at 603 us (floating metal of the drawn bias block); every simulation now has 1 TOhm from each node to ground, and that bench reads VOUT 1.2002 V, peak 1.258 V. The stretch goal for the undershoot (120 mV) is missed at seven crossings (137.8 mV at worst, fs_hot_low_vin); it gates nothing. CROSSING_FINAL
+     - ``make crossings`` once before the boost and the bias block were drawn (boost as schematic with the cross-resets and the clamp of R11; the bias block drawn for the later crossings of the run), 532 row figures: at ss, 105 C, 2.4 V the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed. The release to 10 uA at ff, 105 C, 1.8 V recovered in 1350 ns (lowest VOUT 1.1765 V, 0.5 mV under the 2% band): the return path stops at the clamp's level, now 5.5 uA instead of 9 uA. A return path with a replica of its own, stopping near 10 uA, with the rise path's common gate at 1 uA, mended it on the schematic boost (639 ns) but not on the drawn one (1944 ns at ff_hot, see the design failures); it is not in the design, and the case stays in ``signoff/pending`` with its figure. ``ready`` rose at VIN 1.643 V at ss, 105 C, 2.4 V on the drawn bias block (wiring on ``enable``); XCE is now 38 fF, and ``ready`` rises at 1.539 V there. The brown-out bench at fs, -40 C, 2.4 V, fast resistors and slow capacitors stopped on a time step too small at 603 us (floating metal of the drawn bias block); every simulation now has 1 TOhm from each node to ground, and that bench reads VOUT 1.2002 V, peak 1.258 V. The stretch goal for the undershoot (120 mV) is missed at seven crossings (137.8 mV at worst, fs_hot_low_vin); it gates nothing. The crossings were not run again once the boost and the array were drawn: the drawn boost adds about 10 mV to the release peak at ff_hot, so at sf_hot_slow_res_fast_cap (1.319 V with the boost as schematic) the peak likely passes 1.32 V on the drawn leaves; this stays in ``signoff/pending``.
    * - R11
      - The boost's clamp tripped at 9.0 to 9.2 uA of pass current with about 12% sigma, 3 sigma from the light-load pass current; a 3 sigma draw stretched the 10 uA release at ss_cold to 1790 ns
      - Project row
      - A 1:30 replica of eight pass fingers and a 0.18 uA sink: the clamp trips near 5.5 uA with half the sigma
-     - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: CLAMP_FIGURES. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met.
+     - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: worst of 30 samples 6.64, 6.91 and 5.63 uA (5.7, 5.8 and 4.9 uA nominal, ``signoff sim`` of ``clamp``). Met, with 0.09 uA to spare at ss_cold. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met. That run preceded the drawn boost, which adds about 150 ns to the nominal recovery at ss_cold (583 ns in the CI run); the mismatch run was not repeated on the drawn boost.
    * - P4
      - The macro's outline would be 0.22 mm^2 with the array beside the row; a clamp replica inside the pass array would route the clamp node 260 to 370 um to the boost
      - Area, release
      - The array under the full width (520 x 181 um) and the row of bias, boost and core above it: 520 x 321.53 um, 0.167 mm^2 on the outline. The clamp's 1:30 replica stays in the boost's clamp section at its right edge, beside the core, so the clamp node stays inside the boost (13.5 fF of wiring); it sits about 250 um from the pass array, so a gradient between the two is not covered by the replica's size
-     - The macro's LEF, checked by ``signoff run signoff/lomita_rail_macro.toml`` (size 520 x 321.53 um); the release rows on the whole extracted macro in the same run: MACRO_FIGURES
+     - The macro's LEF, checked by ``signoff run signoff/lomita_rail_macro.toml`` (size 520 x 321.53 um); the release rows on the whole extracted macro in the same run: phase margin at 10 uA 58.0, 60.1 and 58.9 deg (96.8, 103 and 87.7 at 1 mA), undershoot 134, 120 and 149 mV, release peak to 10 or 50 uA 1.305, 1.295 and 1.319 V, PSRR at 10 kHz 45.5, 46.3 and 44.4 dB, train drop 146, 138 and 161 mV. Met; the release peak at ff_hot has 1 mV to spare.

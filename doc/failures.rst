@@ -729,3 +729,17 @@ bench stopped in two of 90 mismatch samples (tt samples 9 and 28) at
 10.85 us, the end of the VIN ramp, with a time step too small at vin. With
 1 TOhm from each node to ground, as in the regulator's configuration, both
 ran (slow path 1.4e-6 and 7.1e-7 uA); that configuration now sets it too.
+
+Load step: recovery not monotonic after its first minimum
+---------------------------------------------------------
+The aim that VOUT rise monotonically from its first minimum after a step
+from 50 uA to 1 mA is not reached. In the last CI run (``loadstep``, the four
+leaves extracted) VOUT reaches its minimum about 22 ns after the step
+(1.067, 1.080 and 1.052 V at tt, ss_cold and ff_hot), bounces back over the
+next 10 ns (to 1.146, 1.151 and 1.132 V) and falls again by 54 to 64 mV (to
+1.082, 1.089 and 1.078 V near 55 ns): the boost's droop path lets go as soon as vout stops falling, before
+the OTA has slewed the gate, and the droop path's second firing is smaller.
+The rows (undershoot 133, 120 and 148 mV; recovery 387, 392 and 380 ns) are
+met. No change was tried in this round: a droop path that holds its sink for
+a set time after it fires is the likely fix, and it would move the train and
+burst rows too.

@@ -1,60 +1,60 @@
 * Copied by make cards from build/signoff/lomita_rail/spec/model/ss_cold/model.spice
 * LOMITA-RAIL macromodel, fitted at ss_cold
 .model lomita_rail_fit lomita_rail
-+ rtop=177569
-+ rbot=177568
-+ cff=9.40513e-13
-+ cin=3.69542e-13
-+ gm0=4.25245e-05
-+ gm1=0.24579
-+ vos0=7.32796e-05
-+ vos1=-0.0546933
-+ fota=1.30387e+07
-+ gout0=2.09734e-08
-+ gout1=8.97276e-06
-+ vsgq=0.674395
-+ gps=-7.05495e-10
-+ isrc0=2.09085e-06
-+ isrc1=4.85585e-06
-+ isrck=0.000137166
-+ isnk0=2.09798e-06
-+ isnk1=4.93732e-06
-+ isnkk=0.000141006
-+ iq0=1.62946e-05
-+ iq1=0.0353523
-+ ispass=5.78856e-05
-+ vtpass=0.708979
-+ npass=1.37165
-+ lambda=0.0631287
++ rtop=177568
++ rbot=177567
++ cff=9.4042e-13
++ cin=3.6949e-13
++ gm0=4.24687e-05
++ gm1=0.245808
++ vos0=7.98586e-05
++ vos1=-0.0621822
++ fota=1.30337e+07
++ gout0=2.10878e-08
++ gout1=6.59852e-06
++ vsgq=0.674379
++ gps=-9.8432e-10
++ isrc0=2.08755e-06
++ isrc1=4.85312e-06
++ isrck=0.000137131
++ isnk0=2.09524e-06
++ isnk1=4.93442e-06
++ isnkk=0.00014097
++ iq0=1.62789e-05
++ iq1=0.0353594
++ ispass=5.79258e-05
++ vtpass=0.708994
++ npass=1.37219
++ lambda=0.0632894
 + vsd0=0.6
-+ cgs=3.38285e-13
++ cgs=3.3825e-13
 + cgd=2.73155e-13
-+ cc=1.12434e-11
-+ rz=4253.96
-+ c1=9.99432e-13
-+ ibd=1.11553e-07
-+ nutd=0.0304659
-+ idzd=1.86603e-07
-+ cddd=1.3491e-14
-+ kd=31.2595
++ cc=1.12435e-11
++ rz=4253.97
++ c1=1.02935e-12
++ ibd=7.43166e-07
++ nutd=0.044324
++ idzd=1.04415e-06
++ cddd=4.253e-14
++ kd=27.9056
 + imaxd=0.0005
-+ tbd=2.95713e-10
-+ c2=1.51393e-12
++ tbd=7.57944e-10
++ c2=1.55925e-12
 + ibr=2.5e-06
-+ nutr=0.0815114
-+ idzr=2.7894e-06
-+ cddr=3.45027e-14
-+ kr=24.4792
-+ imaxr=0.0005
-+ tbr=6.60009e-10
-+ kv=1.64569
++ nutr=0.0795741
++ idzr=2.79054e-06
++ cddr=4.67466e-14
++ kr=24.7224
++ imaxr=0.000397573
++ tbr=6.79234e-10
++ kv=1.67041
 + iclamp=1e-05
-+ vtlo=0.0173936
-+ islo=1.13618e-05
-+ vthi=0.0176945
-+ ishi=9.26537e-06
-+ ts=4.46684e-08
-+ ileak=-1.04608e-10
++ vtlo=0.0191991
++ islo=1.17035e-05
++ vthi=0.0195774
++ ishi=9.22845e-06
++ ts=5.01187e-08
++ ileak=-2.92975e-10
 + vin0=1.8
 + vsw=0.5
-+ cout=1.11878e-10
++ cout=1.12376e-10

@@ -51,51 +51,61 @@ Bias crosses block boundaries as currents: ibias_n (about 1 uA out of ldo_bias i
 
 ## Results
 
-The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone with an empty HOME, 984 s on 8 cores), which ran `signoff run` on each configuration. In `signoff/lomita_rail.toml` every bench simulates the extracted core (ldo_core, drawn and extracted with its wiring capacitance) with ldo_bias, ldo_boost and ldo_cout as schematics; those rows are marked extracted. The rows of `signoff/lomita_rail_op.toml` and the bias benches simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
+The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone with an empty HOME, 1907 s on 8 cores), which ran `signoff run` on each configuration; every configuration ended SIGNOFF PASS. In `signoff/lomita_rail.toml` every bench simulates the four drawn leaves (ldo_core, ldo_bias, ldo_boost, ldo_cout), each extracted with its wiring capacitance, joined by the schematic top level (marked extracted). The rows marked macro come from `signoff/lomita_rail_macro.toml`, which extracts the whole macro at once with the routes between the blocks. The rows of `signoff/lomita_rail_op.toml` simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1885 to 1.2063 | 1.1890 to 1.2058 | 1.1886 to 1.2071 | extracted | met |
-| VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
-| Phase margin, 10 uA / 1 mA | 45 deg min | 58.3 / 97.0 | 60.3 / 103.0 | 59.2 / 88.0 | extracted | met |
-| Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 119 | 107 | 133 | extracted | met |
-| Undershoot, stretch goal | 120 mV max | 119 | 107 | 133 | extracted | missed at ff_hot (stretch); three attempts in the design failures |
-| Recovery after the step | 1000 ns max | 338 | 312 | 379 | extracted | met |
-| PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.5 | extracted | met |
-| Power-up settling, 10 us ramp, 10 uA / 1 mA | 20 us max | 12.3 / 10.9 | 16.4 / 15.0 | 10.4 / 10.0 | extracted | met |
-| Power-up peak, 10 uA / 1 mA | 1.32 V max | 1.201 / 1.218 | 1.207 / 1.207 | 1.205 / 1.234 | extracted | met |
-| Start-up device current after start-up | 1% max | 3e-7 | 4e-11 | 2e-4 | schematic | met |
-| Quiescent current at 10 uA load | 120 uA max | 24.5 | | | extracted | met |
-| Model undershoot against transistors, same step | 15% max | 4.4 (model 113.5 mV, transistors 118.6 mV) | | | model, extracted | met |
+| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1940 to 1.2091 | 1.1943 to 1.2088 | 1.1944 to 1.2101 | extracted | met |
+| VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2000 | 1.2000 | 1.2000 | extracted | met |
+| Phase margin, 10 uA / 1 mA | 45 deg min | 58.1 / 96.9 | 60.2 / 103 | 59.0 / 87.9 | extracted | met |
+| Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 133 | 120 | 148 | extracted | met |
+| Undershoot, stretch goal | 120 mV max | 133 | 120 | 148 | extracted | missed at tt and ff_hot (stretch); three attempts in the design failures |
+| Recovery after the step | 1000 ns max | 387 | 392 | 380 | extracted | met |
+| PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.4 | extracted | met |
+| Power-up settling, 10 us ramp | 20 us max | 12.2 | 15.5 | 11.0 | extracted | met |
+| Power-up peak | 1.32 V max | 1.216 | 1.206 | 1.212 | extracted | met |
+| Start-up device current after start-up | 1% max | 0.00042 | 0.00033 | 0.00076 | extracted | met |
+| Quiescent current at 10 uA load | 120 uA max | 24.6 |  |  | extracted | met |
+| Model undershoot against transistors, same step | 15% max | 4.9 |  |  | model, extracted | met |
 | Core alone: phase margin at 10 uA | 45 deg min | 59.5 | 62.8 | 57.1 | extracted | met (ldo_core) |
-| Release peak, 1 mA to 50 uA | 1.32 V max | 1.295 | 1.286 | 1.306 | extracted | met |
-| Release recovery, 1 mA to 50 uA | 1000 ns max | 318 | 293 | 365 | extracted | met |
-| Release to 10 or 50 uA: peak | 1.32 V max | 1.298 | 1.289 | 1.311 | extracted | met |
-| Release to 10 or 50 uA: lowest VOUT after the peak | 1.16 V min | 1.196 | 1.199 | 1.185 | extracted | met |
-| Release to 10 or 50 uA: recovery | 1000 ns max | 555 | 478 | 551 | extracted | met |
-| Line step 1.8 to 2.4 V and back, 1 us edges: rise / fall | 200 mV max | 112 / 98 | 94 / 81 | 137 / 132 | extracted | met |
-| Enable with VIN up: peak, 10 uA and 1 mA | 1.32 V max | 1.208 | 1.212 | 1.218 | extracted | met |
-| Enable with VIN up: settling | 20 us max | 8.8 | 9.9 | 8.0 | extracted | met |
-| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 124 | 103 | 153 | extracted | met |
-| Burst: release peak, 1 mA to 10 or 50 uA | 1.32 V max | 1.298 | 1.289 | 1.311 | extracted | met |
-| Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2002 | 1.2001 | 1.2010 | extracted | met |
-| Brown-out, highest VOUT, the 10 us return from 1.15 V included | 1.32 V max | 1.250 | 1.205 | 1.269 | extracted | met |
-| VOUT with pd high, before / after operation | 0.05 V max | 0.00002 / 0.00004 | 0.00002 / 0.00003 | 0.0004 / 0.0004 | extracted | met |
-| VIN current with pd high, before / after operation | 1 uA max | 0.014 / 0.072 | 0.005 / 0.052 | 0.078 / 0.133 | extracted | met |
-| Lowest VOUT at power-up / function / enable | -0.05 V min | -0.0002 / 0 / -0.0001 | -0.0007 / -0.0002 / -0.0005 | 0 / 0 / -0.000004 | extracted | met |
-| VIN when ready rises, 10 us ramp | 1.6 V max | 1.424 | 1.555 | 1.430 | extracted | met |
-| VOUT at the loop / supply-rejection benches' operating points | 1.16 to 1.24 V | 1.2002 / 1.2000 | 1.2002 / 1.2000 | 1.2013 / 1.2000 | extracted | met |
-| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.0001 | 0 / 0.0001 | 0 / 0.0001 | schematic | met |
-| Bias core current once started, 10 us and 1 ms ramps | 0.5 to 2 uA | 1.00 | 1.08 | 0.84 | schematic | met |
-| Bias currents ibias_n / ibias_p, into the OTA's own diodes | 0.5 to 2 uA | 1.00 / 1.00 | 1.08 / 1.06 | 0.84 / 0.85 | schematic | met |
-| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.000002 | under 0.000001 | 0.0008 | extracted | met |
-| Least Vds over Vdsat, OTA signal path and boost bias sinks, 0 to 1 mA, VIN 1.8 to 2.4 V | 50 mV min | 111.7 | 63.6 | 108.9 | schematic | met |
+| Release peak, 1 mA to 50 uA | 1.32 V max | 1.302 | 1.292 | 1.314 | extracted | met |
+| Release recovery, 1 mA to 50 uA | 1000 ns max | 315 | 270 | 358 | extracted | met |
+| Release to 10 or 50 uA: peak | 1.32 V max | 1.305 | 1.295 | 1.319 | extracted | met |
+| Release to 10 or 50 uA: lowest VOUT after the peak | 1.16 V min | 1.190 | 1.193 | 1.178 | extracted | met |
+| Release to 10 or 50 uA: recovery | 1000 ns max | 646 | 583 | 689 | extracted | met |
+| Pulse train, six 1 mA pulses of 100 ns every 200 ns: drop | 200 mV max | 146 | 138 | 161 | extracted | met |
+| Pulse train: peak | 1.32 V max | 1.250 | 1.245 | 1.268 | extracted | met |
+| Clamp trip, 30 mismatch samples | 7 uA max | 6.64 | 6.91 | 5.63 | extracted | met |
+| Line step 1.8 to 2.4 V and back, 1 us edges: rise / fall | 200 mV max | 142 / 108 | 122 / 92.0 | 168 / 124 | extracted | met |
+| Enable with VIN up: peak | 1.32 V max | 1.220 | 1.219 | 1.215 | extracted | met |
+| Enable with VIN up: settling | 20 us max | 9.56 | 10.7 | 8.51 | extracted | met |
+| Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 149 | 134 | 166 | extracted | met |
+| Burst: release peak | 1.32 V max | 1.305 | 1.294 | 1.319 | extracted | met |
+| Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2002 | 1.2002 | 1.2010 | extracted | met |
+| Brown-out, highest VOUT | 1.32 V max | 1.254 | 1.218 | 1.277 | extracted | met |
+| VOUT with pd high, before / after operation | 0.05 V max | 0.000016 / 0.000043 | 0.000022 / 0.000032 | 0.00044 / 0.00037 | extracted | met |
+| VIN current with pd high, before / after operation | 1 uA max | 0.021 / 0.085 | 0.011 / 0.062 | 0.067 / 0.15 | extracted | met |
+| Lowest VOUT at power-up / function / enable | -0.05 V min | -0.00022 / -0.000056 / -0.00016 | -0.00076 / -0.00028 / -0.00051 | 0 / 0 / 0 | extracted | met |
+| VIN when ready rises, 10 us ramp | 1.6 V max | 1.412 | 1.559 | 1.411 | extracted | met |
+| Line regulation, 1 mA / load regulation, VIN at the corner's | 3.3 mV/V / 2 mV/mA max | 0.00833 / 0.277 | 0.00667 / 0.177 | 0.0317 / 0.890 | extracted | met |
+| Dropout at 1 mA (VOUT 2% low) | 600 mV max | 182 | 337 | 97.2 | extracted | met |
+| Output noise 10 Hz to 100 kHz, 1 mA | 40 uVrms max | 26.1 | 25.8 | 26.1 | extracted | met |
+| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.000095 | 0 / 0.00011 | 0 / 0.000083 | extracted | met |
+| Bias core current once started, 10 us and 1 ms ramps | 0.5 to 2 uA | 1.01 | 1.09 | 0.845 | extracted | met |
+| Bias currents ibias_n / ibias_p, into the OTA's own diodes | 0.5 to 2 uA | 0.999 / 0.999 | 1.08 / 1.05 | 0.837 / 0.853 | extracted | met |
+| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.0000022 | 0.00000000072 | 0.00090 | schematic | met |
+| Least Vds over Vdsat, OTA signal path and boost bias sinks | 50 mV min | 111.6 | 63.88 | 108.7 | schematic | met |
 | Replica drain from vout, 10 uA and 1 mA, VIN 1.8 to 2.4 V | 50 mV max | 34.5 | 31.1 | 39.1 | schematic | met |
-| Least folding-branch current, 0 to 1 mA, VIN 1.8 to 2.4 V | 1 uA min | 2.43 | 2.63 | 2.01 | schematic | met |
-| Model: phase margin at 10 uA / 1 mA | 45 deg min | 59.6 / 104.4 | 60.9 / 108.0 | 61.1 / 94.5 | model | met |
+| Least folding-branch current, 0 to 1 mA, VIN 1.8 to 2.4 V | 1 uA min | 2.43 | 2.63 | 2.00 | schematic | met |
+| Model: phase margin at 10 uA / 1 mA | 45 deg min | 59.5 / 104.3 | 60.7 / 107.9 | 61.0 / 94.41 | model | met |
 | Model: PSRR at 10 kHz, 1 mA | 40 dB min | 45.2 | 45.9 | 44.2 | model | met |
+| Whole macro: phase margin at 10 uA / 1 mA | 45 deg min | 58.0 / 96.8 | 60.1 / 103 | 58.9 / 87.7 | macro | met |
+| Whole macro: undershoot | 200 mV max | 134 | 120 | 149 | macro | met |
+| Whole macro: release peak to 50 uA / to 10 or 50 uA | 1.32 V max | 1.302 / 1.305 | 1.292 / 1.295 | 1.314 / 1.319 | macro | met |
+| Whole macro: PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.4 | macro | met |
+| Whole macro: pulse train drop | 200 mV max | 146 | 138 | 161 | macro | met |
 
-The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. Model rows come from the `model` bench: the macromodel fitted at that corner, and for the undershoot the transistors (extracted core) under the same stimulus. The core's own configuration (`signoff run signoff/ldo_core.toml`) ends SIGNOFF PASS, with the core's VOUT at its operating point at 1.2001 to 1.2005 V; the regulator's configuration (its three planted circuit faults caught) and the operating-point configuration end SIGNOFF PASS too. The mismatch samples are drawn anew when a block gains devices: the worst of this run's 90 samples (tt sample 2, 1.1885 V) is a draw that the former tree did not have. The stretch goal for the undershoot is printed and gates nothing.
+The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. Model rows come from the `model` bench: the macromodel fitted at that corner, and for the undershoot the transistors under the same stimulus. The planted faults were caught in the same run: `startup_never_off`, `startup_held_off` and `droop_sink_on_vout` in the regulator's configuration, `divider_tap_off` in the core's and `droop_sink_on_vout` in the boost's. The mismatch samples are drawn anew when a block gains devices or is drawn, so this run's samples are other draws than the former run's. The stretch goal for the undershoot is printed and gates nothing. The release peak reaches 1.319 V at ff_hot on the leaves and on the whole macro, 1 mV under its limit: the aim of 1.30 V that would leave room for the mixed corners is not reached (design failures, 'Release peak at ff_hot above the 1.30 V aim').
 
 ## Model
 
@@ -146,7 +156,7 @@ Where each row is judged: the rows of `signoff/lomita_rail_macro.toml` (phase ma
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all three configurations ended SIGNOFF PASS; `signoff/pending` holds only the two 'tool:' rows, whose own check (`make rules`) stands in.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all seven configurations ended SIGNOFF PASS. `signoff/pending` holds the two 'tool:' rows, whose own check (`make rules`) stands in, and the project's own open items: a crossing that misses a row outside CI, the crossings not yet run on the drawn leaves, and CI's time. The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1907 s on 8 cores, over the 30 minutes aimed at; on 2 cores expect about three times as long.
 
 | Command | What it does |
 |---|---|
@@ -234,6 +244,7 @@ The crossings are not in CI.
 
 - `doc/datasheet.rst`: the datasheet, with `doc/datasheet_results.rst` and `doc/model_records.rst` generated from a named whole sign-off run.
 - `doc/budgets.rst`: the VOUT error and quiescent-current budgets, simulated.
-- `doc/design_review.rst`: the findings of the plan's reviews and the runs that cover them.
+- `doc/design_review.rst`: the findings of the reviews of the plan and of the landed regulator, and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, and attempts at rows still open.
 - `doc/ldo_core_layout.png`: the drawn core, drawn from the built GDS by `make layout-png`.
+- `doc/lomita_rail_layout.png`: the whole macro, drawn from the built GDS by `make layout-png`.
