@@ -176,7 +176,7 @@ A fourth review, held on the regulator as landed with its core drawn and extract
      - A release from 1 mA to 10 uA at ss, 105 C, 2.4 V recovers in 1074 ns; no crossing was slow and hot, or fast and cold, or had its passives crossed
      - Crossings
      - ``make crossings`` gains ss at 105 C and 2.4 V, ff at -40 C and 1.8 V, and the two passives crossed against each other at sf (105 C, 1.8 V) and fs (-40 C, 2.4 V): fourteen crossings
-     - ``make crossings`` once before the boost and the bias block were drawn (boost as schematic with the cross-resets and the clamp of R11; the bias block drawn for the later crossings of the run), 532 row figures: at ss, 105 C, 2.4 V the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed. The release to 10 uA at ff, 105 C, 1.8 V recovered in 1350 ns (lowest VOUT 1.1765 V, 0.5 mV under the 2% band): the return path stops at the clamp's level, now 5.5 uA instead of 9 uA. A return path with a replica of its own, stopping near 10 uA, with the rise path's common gate at 1 uA, mended it on the schematic boost (639 ns) but not on the drawn one (1944 ns at ff_hot, see the design failures); it is not in the design, and the case stays in ``signoff/pending`` with its figure. ``ready`` rose at VIN 1.643 V at ss, 105 C, 2.4 V on the drawn bias block (wiring on ``enable``); XCE is now 38 fF, and ``ready`` rises at 1.539 V there. The brown-out bench at fs, -40 C, 2.4 V, fast resistors and slow capacitors stopped on a time step too small at 603 us (floating metal of the drawn bias block); every simulation now has 1 TOhm from each node to ground, and that bench reads VOUT 1.2002 V, peak 1.258 V. The stretch goal for the undershoot (120 mV) is missed at seven crossings (137.8 mV at worst, fs_hot_low_vin); it gates nothing. The crossings were not run again once the boost and the array were drawn: the drawn boost adds about 10 mV to the release peak at ff_hot, so at sf_hot_slow_res_fast_cap (1.319 V with the boost as schematic) the peak likely passes 1.32 V on the drawn leaves; this stays in ``signoff/pending``.
+     - ``make crossings`` once before the boost and the bias block were drawn (boost as schematic with the cross-resets and the clamp of R11; the bias block drawn for the later crossings of the run), 532 row figures: at ss, 105 C, 2.4 V the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed. The release to 10 uA at ff, 105 C, 1.8 V recovered in 1350 ns (lowest VOUT 1.1765 V, 0.5 mV under the 2% band): the return path stops at the clamp's level, now 5.5 uA instead of 9 uA. A return path with a replica of its own, stopping near 10 uA, with the rise path's common gate at 1 uA, mended it on the schematic boost (639 ns) but not on the drawn one (1944 ns at ff_hot, see the design failures); it is not in the design, and the case stays in ``signoff/pending`` with its figure. ``ready`` rose at VIN 1.643 V at ss, 105 C, 2.4 V on the drawn bias block (wiring on ``enable``); XCE is now 38 fF, and ``ready`` rises at 1.539 V there. The brown-out bench at fs, -40 C, 2.4 V, fast resistors and slow capacitors stopped on a time step too small at 603 us (floating metal of the drawn bias block); every simulation now has 1 TOhm from each node to ground, and that bench reads VOUT 1.2002 V, peak 1.258 V. The stretch goal for the undershoot (120 mV) is missed at seven crossings (137.8 mV at worst, fs_hot_low_vin); it gates nothing. Run again on the four drawn leaves (release bench alone, ``BENCHES=release make crossings``): the peak passes 1.32 V at five crossings (1.330 V at worst, sf_hot_slow_res_fast_cap) and the recovery to 10 uA passes 1000 ns at five (1826 ns at worst, sf_hot_fast_res_slow_cap, lowest VOUT 1.1755 V); at ss, 105 C, 2.4 V it reads 960 ns and 1.320 V. Not met: both stay in ``signoff/pending`` with their figures.
    * - R11
      - The boost's clamp tripped at 9.0 to 9.2 uA of pass current with about 12% sigma, 3 sigma from the light-load pass current; a 3 sigma draw stretched the 10 uA release at ss_cold to 1790 ns
      - Project row

@@ -105,7 +105,7 @@ The figures below come from one whole CI run of this tree (`.ci/run` on a clean 
 | Whole macro: PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.4 | macro | met |
 | Whole macro: pulse train drop | 200 mV max | 146 | 138 | 161 | macro | met |
 
-The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. Model rows come from the `model` bench: the macromodel fitted at that corner, and for the undershoot the transistors under the same stimulus. The planted faults were caught in the same run: `startup_never_off`, `startup_held_off` and `droop_sink_on_vout` in the regulator's configuration, `divider_tap_off` in the core's and `droop_sink_on_vout` in the boost's. The mismatch samples are drawn anew when a block gains devices or is drawn, so this run's samples are other draws than the former run's. The stretch goal for the undershoot is printed and gates nothing. The release peak reaches 1.319 V at ff_hot on the leaves and on the whole macro, 1 mV under its limit: the aim of 1.30 V that would leave room for the mixed corners is not reached (design failures, 'Release peak at ff_hot above the 1.30 V aim').
+The upper rows are the specification's, the lower ones (from the core alone on) are the design's own. Model rows come from the `model` bench: the macromodel fitted at that corner, and for the undershoot the transistors under the same stimulus. The planted faults were caught in the same run: `startup_never_off`, `startup_held_off` and `droop_sink_on_vout` in the regulator's configuration, `divider_tap_off` in the core's and `droop_sink_on_vout` in the boost's. The mismatch samples are drawn anew when a block gains devices or is drawn, so this run's samples are other draws than the former run's. The stretch goal for the undershoot is printed and gates nothing. The release peak reaches 1.319 V at ff_hot on the leaves and on the whole macro, 1 mV under its limit: the aim of 1.30 V that would leave room for the mixed corners is not reached (design failures, 'Release peak at ff_hot above the 1.30 V aim'), and at five crossings of the ranges the peak passes 1.32 V and the recovery to 10 uA passes 1 us (see Crossings).
 
 ## Model
 
@@ -156,7 +156,7 @@ Where each row is judged: the rows of `signoff/lomita_rail_macro.toml` (phase ma
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all seven configurations ended SIGNOFF PASS. `signoff/pending` holds the two 'tool:' rows, whose own check (`make rules`) stands in, and the project's own open items: a crossing that misses a row outside CI, the crossings not yet run on the drawn leaves, and CI's time. The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1907 s on 8 cores, over the 30 minutes aimed at; on 2 cores expect about three times as long.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all seven configurations ended SIGNOFF PASS. `signoff/pending` holds the two 'tool:' rows, whose own check (`make rules`) stands in, and the project's own open items: the release peak and the release recovery, which miss at some crossings outside CI on the drawn leaves, and CI's time. The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1907 s on 8 cores, over the 30 minutes aimed at; on 2 cores expect about three times as long.
 
 | Command | What it does |
 |---|---|
@@ -236,7 +236,25 @@ The three corners of the sign-off pair slow devices with low VIN, cold and slow 
 | fs_cold_slow_res_fast_cap | fs | 2.4 V | -40 C | slow | fast |
 | fs_cold_fast_res_slow_cap | fs | 2.4 V | -40 C | fast | slow |
 
-The regulation, quiescent, biaspins, clamp (a row of 30 mismatch samples) and headroom benches are not run there. The whole run took about 90 minutes at two benches at a time. CROSSINGS_RESULTS
+The regulation, quiescent, biaspins, clamp (a row of 30 mismatch samples) and headroom benches are not run there. The whole run took about 90 minutes at two benches at a time.
+
+The first whole run, before the boost and the array were drawn (boost as schematic, the bias block drawn for the later crossings), gave 532 row figures. At ss, 105 C, 2.4 V (the case that the review found) the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed: `ready` at VIN 1.643 V at ss_hot_high_vin (mended: XCE in the bias block, 1.539 V), the brown-out bench at fs_cold_fast_res_slow_cap stopped on a time step too small (mended: 1 TOhm from each node, VOUT 1.2002 V), and the release to 10 uA at ff_hot_low_vin recovered in 1350 ns (not mended). The stretch goal for the undershoot was missed at seven crossings (137.8 mV at worst); it gates nothing.
+
+After the boost and the array were drawn, the release bench alone was run again at the fourteen crossings (`BENCHES=release make crossings`, the four leaves extracted). It misses at several of them, and both cases stay in `signoff/pending`:
+
+| Crossing | Peak, to 10 / 50 uA | Lowest VOUT after the peak | Recovery, to 10 / 50 uA |
+|---|---|---|---|
+| sf_hot_slow_res_fast_cap | 1.3299 / 1.3257 V | 1.1835 V | 836 / 505 ns |
+| fs_hot_low_vin | 1.3256 / 1.3215 V | 1.1739 V | 1636 / 367 ns |
+| sf_hot_low_vin | 1.3256 / 1.3216 V | 1.1801 V | 677 / 369 ns |
+| ff_hot_low_vin | 1.3226 / 1.3186 V | 1.1763 V | 1519 / 372 ns |
+| sf_hot_fast_res_slow_cap | 1.3165 / 1.3129 V | 1.1755 V | 1826 / 497 ns |
+| fs_cold_slow_res_fast_cap | 1.2970 / 1.2942 V | 1.1754 V | 1226 / 179 ns |
+| ff_cold_low_vin | 1.2945 / 1.2917 V | 1.1740 V | 1041 / 176 ns |
+| ss_hot_high_vin | 1.3198 / 1.3161 V | 1.1823 V | 960 / 646 ns |
+| ff_hot_slow_passives | 1.3150 / 1.3115 V | 1.1786 V | 961 / 625 ns |
+
+The other five crossings hold the release rows (peak 1.300 V or less, recovery 570 ns or less). The limits are 1.32 V for the peak and 1000 ns for the recovery. The other benches were not run again on the drawn leaves.
 
 The crossings are not in CI.
 
