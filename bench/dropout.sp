@@ -32,7 +32,15 @@ meas tran vout_at find v(vout) when v(vout)=$&vout_limit fall=1 from=300u
 meas tran ready_at find v(xdut.ready) when v(vout)=$&vout_limit fall=1 from=300u
 let dropout_mv = 1000 * (vin_at - vout_at)
 echo "vout_settled_v = $&vout_settled"
-echo "dropout_mv = $&dropout_mv"
+* print the figures only from a regulating output: a dead or runaway VOUT gives none
+if vout_settled > 1.16
+  if vout_settled < 1.24
+    set regulating
+  end
+end
+if $?regulating
+  echo "dropout_mv = $&dropout_mv"
+end
 echo "dropout_vin_v = $&vin_at"
 echo "dropout_ready_v = $&ready_at"
 .endc

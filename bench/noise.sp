@@ -21,10 +21,18 @@ optran 0 0 0 50n 80u 0
 op
 let vout_op = v(vout)
 echo "vout_op_v = $&vout_op"
+* print the figures only from a regulating output: a dead or runaway VOUT gives none
+if vout_op > 1.16
+  if vout_op < 1.24
+    set regulating
+  end
+end
 noise v(vout) VREFSRC dec 20 10 100k
 * noise2 holds the noise integrated over the band
 setplot noise2
 let noise_uvrms = 1e6 * onoise_total
-echo "noise_uvrms = $&noise_uvrms"
+if $?regulating
+  echo "noise_uvrms = $&noise_uvrms"
+end
 .endc
 .end

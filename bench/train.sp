@@ -25,8 +25,16 @@ meas tran vout_base find v(vout) at=59.99u
 meas tran vout_train_min min v(vout) from=60u to=63u
 meas tran vout_train_max max v(vout) from=60u to=63u
 let train_drop_mv = (vout_base - vout_train_min) * 1000
-echo "train_drop_mv = $&train_drop_mv"
-echo "train_peak_v = $&vout_train_max"
+* print the figures only from a regulating output: a dead or runaway VOUT gives none
+if vout_base > 1.16
+  if vout_base < 1.24
+    set regulating
+  end
+end
+if $?regulating
+  echo "train_drop_mv = $&train_drop_mv"
+  echo "train_peak_v = $&vout_train_max"
+end
 echo "vout_min_v = $&vout_lowest"
 set wr_singlescale
 set wr_vecnames

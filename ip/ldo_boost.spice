@@ -141,7 +141,7 @@ XNH4 high_decision high_ref vss vss sg13_hv_nmos w=6u l=12u ng=6
 XNHS source_mirror high_decision high_switch vss sg13_hv_nmos w=1u l=0.5u ng=1
 * six units: 1.5 uA, x6 in the rise output mirror gives 9 uA into gate, under the clamp
 XNHC high_switch ibias_b vss vss sg13_hv_nmos w=6u l=4u ng=6
-* sink from vout while fb is high: VOUT falls back from a release peak while the clamp leaves the pass near 10 uA
+* sink from vout while fb is high: VOUT falls back from a release peak while the clamp leaves the pass near 5.5 uA
 * 2u/0.5u switch, driven by high_decision
 XNVS vout high_decision vout_switch vss sg13_hv_nmos w=2u l=0.5u ng=1
 * ten 2u/2u fingers, the W/L of forty units on a quarter of their gate: 6 to 14 uA from vout
@@ -157,8 +157,8 @@ XRHB held_a ibias_b vss vss sg13_hv_nmos w=4u l=4u ng=4
 XRHP held_n vss vin vin sg13_hv_pmos w=0.3u l=50u ng=1
 * 10u x 10u cmim, 0.15 pF to VIN: holds held_n at VIN through ramps and steps
 XCRH held_n vin cap_cmim w=10u l=10u
-* sink bias: fed only while the clamp reads under 10 uA and held_n is low, shorted while fb is high
-* 2u/0.5u switch from VIN: open once the pass carries 10 uA
+* sink bias: fed only while the clamp reads under 5.5 uA and held_n is low, shorted while fb is high
+* 2u/0.5u switch from VIN: open once the pass carries the clamp's 5.5 uA
 XRBC ret_c clamp vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 * 2u/0.5u switch: open once held_n has climbed back
 XRBH ret_h held_n ret_c vin sg13_hv_pmos w=2u l=0.5u ng=1
@@ -172,7 +172,7 @@ XRBK ret_bias high_decision vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XRBS ret_bias clamp vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * 1u/0.5u: empties ret_bias once held_n has climbed back
 XRBN ret_bias held_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* eight fingers of the diode: x8, about 4 uA from gate, slow enough for the clamp to stop it at the 10 uA level
+* eight fingers of the diode: x8, about 4 uA from gate, slow enough for the clamp to stop it at its 5.5 uA level
 XRS3 gate ret_bias vss vss sg13_hv_nmos w=8u l=1u ng=8
 
 .ends ldo_boost

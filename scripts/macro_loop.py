@@ -6,7 +6,8 @@ copies the extracted netlist ($SIGNOFF_NETLIST), moves the two devices that read
 loop (the divider's top rhigh and Cff, whose bottom plate is the divider's head) onto a new
 port sense, runs bench/macro_loop.sp in $SIGNOFF_DIR with the break between vout and sense,
 and prints the phase margin. It exits non-zero when the netlist does not hold exactly one of
-each device on vout, or when the simulation fails or prints no figure.
+each device on vout, when the simulation fails or prints no figure, or when VOUT at the
+operating point lies outside 1.16 to 1.24 V.
 """
 
 import math
@@ -82,6 +83,12 @@ def echoed(text, name):
     return value
 
 
+def check_operating_point(vout):
+    """A loop gain read about a VOUT away from regulation (a dead or runaway loop) is no figure."""
+    if not 1.16 <= vout <= 1.24:
+        raise LoopError(f"VOUT at the operating point is {vout:.4g} V, outside 1.16 to 1.24 V")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -106,6 +113,7 @@ def main():
         if status != 0 or failed:
             raise LoopError(f"ngspice {'exit ' + str(status) if status else failed.group(0).strip()} (see {log})")
         figures = {name: echoed(text, name) for name in ("vout_op_v", "pm_deg", "ugf_hz")}
+        check_operating_point(figures["vout_op_v"])
     except LoopError as error:
         print(f"macro_loop: {error}", file=sys.stderr)
         return 1

@@ -92,3 +92,14 @@ def test_command_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert macro_loop.main() == 1
     assert "macro_loop" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vout", [1.2, 1.16, 1.24])
+def test_operating_point_in_regulation_passes(vout):
+    macro_loop.check_operating_point(vout)
+
+
+@pytest.mark.parametrize("vout", [0.0, 1.159, 1.241, 2.4])
+def test_operating_point_away_from_regulation_fails(vout):
+    with pytest.raises(macro_loop.LoopError):
+        macro_loop.check_operating_point(vout)
