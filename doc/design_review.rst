@@ -182,6 +182,11 @@ A fourth review, held on the regulator as landed with its core drawn and extract
      - Project row
      - A 1:30 replica of eight pass fingers and a 0.18 uA sink: the clamp trips near 5.5 uA with half the sigma
      - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: worst of 30 samples 6.64, 6.91 and 5.63 uA (5.7, 5.8 and 4.9 uA nominal, ``signoff sim`` of ``clamp``). Met, with 0.09 uA to spare at ss_cold. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met. That run preceded the drawn boost, which adds about 150 ns to the nominal recovery at ss_cold (583 ns in the CI run); the mismatch run was not repeated on the drawn boost.
+   * - R12
+     - VIN lost for 50 to 500 us: charge left on ``enable`` made the next 10 us ramp peak at 1.42 V (tt)
+     - Binding row
+     - Every power-up step waits for the mirror's conduction detector
+     - ``powercycle``: peak 1.218, 1.221, 1.279 V. Met
    * - P4
      - The macro's outline would be 0.22 mm^2 with the array beside the row; a clamp replica inside the pass array would route the clamp node 260 to 370 um to the boost
      - Area, release

@@ -20,8 +20,9 @@ The first conduction detector compared an NMOS copy of the mirror current
 with a weak PMOS pull-up. At ss_cold ``ready`` went high at VIN 0.7 to 1.1 V,
 before the mirror conducted. The detector now compares a PMOS copy of the
 mirror against a fixed long NMOS sink, which only a conducting mirror can
-overcome. That detector now ends start-up only; ``ready`` comes from the
-regulation detector described under Brown-out return overshoot.
+overcome. ``ready`` comes from the regulation detector described under
+Brown-out return overshoot, and waits for this detector too (see Power-up
+after a short loss of VIN).
 
 Folding branches thinned by the adaptive path
 ---------------------------------------------
@@ -743,3 +744,65 @@ The rows (undershoot 133, 120 and 148 mV; recovery 387, 392 and 380 ns) are
 met. No change was tried in this round: a droop path that holds its sink for
 a set time after it fires is the likely fix, and it would move the train and
 burst rows too.
+
+Power-up after a short loss of VIN (rows powercycle_peak, powercycle_settle)
+----------------------------------------------------------------------------
+VIN falling from its level to 0 V in 1 us, with pd low, and returning on a
+10 us ramp after 50 or 500 us at 0 V peaked at 1.355 and 1.417 V at tt,
+1.426 V at ss_cold (500 us) and 1.309 V at ff_hot, 10 uA load, on the four
+drawn leaves (``signoff sim`` of the new bench ``powercycle``); at ss, -40 C,
+2.4 V (crossing ss_cold_high_vin) 1.389 and 1.555 V, and at ff, -40 C, 2.4 V
+1.306 and 1.393 V. A cold start peaked at 1.22 V at worst. The power-up
+reset was the lag of ``enable`` behind VIN, made by the 30 um2 gate of the
+conduction detector's sink XMDF against XCE; while it lasted, power-down
+held ``sense`` low and ``fault`` at VIN. After a fast fall nothing
+discharges ``enable`` below the 0.35 V that XMLP's drain junction leaves, so
+on the next ramp ``enable`` passed the inverter's trip at once. Then the
+sink's channel charge, pulled from ``sense`` as its gate rose, told the
+detector that the mirror conducted (``started`` followed VIN, so the
+start-up device stayed off), nothing held ``fault`` up, and ``ready``
+followed VIN: the pass gate, pushed to -0.26 V by the fall, was released
+with no bias, and VOUT followed VIN.
+
+Attempt 1 (schematic, tt): XMDF's gate on VIN and a pull-up on ``fault``
+while ``started`` is low. ``sense`` still followed VIN on the sink's channel
+charge (1.01 V at VIN 0.85 V), and the peak fell to 1.226 V only by chance.
+An ideal 0.3 uA sink in XMDF's place kept ``sense`` at 0 V, which placed the
+cause. Attempt 2: 100 fF of MIM from ``sense`` to vss as well. The detector
+then held, but with XMDF's gate off ``enable`` the reset ended at VIN 0.5 V,
+and the supply check, whose sink is a tenth of the mirror, passed before
+the mirror ran (``supply_ok`` 0.94 V at VIN 0.97 V at ff_hot): ``ready``
+pulsed high at VIN 1.08 V, and the cold start at ff_hot peaked at 1.295 V.
+A 100 fF MIM on ``supply_ok`` held it to 0.45 V, still enough for XMRV at
+105 C. Attempt 3: XMDF's gate back on ``enable``, the supply check's long
+PMOS switched by ``idle``, so that the check waits for the detector. On the
+schematic every row held, but on the drawn leaves ``ready`` rose at VIN
+1.635 V at ff_hot: the reset still ended at 1.27 V there, and the detector,
+slowed by the 100 fF, tripped only at 1.6 V. Attempt 4: XMDF's gate on VIN
+again with the supply check switched by ``idle``: ``ready`` at 1.44 to
+1.58 V, but the cold start at ff_hot peaked at 1.311 V on the drawn leaves
+(1.212 V before), near the end of the ramp, with the OTA and the boost
+biased from VIN 1.0 V on. A boost soft-start capacitor of four times the
+area changed nothing (1.2950 against 1.2951 V on the schematic); holding
+their bias until the supply check passes brought it to 1.249 V there.
+
+Fix: every step of the power-up order now waits for the conduction
+detector, which reads the mirror's own current. XMDF's gate is on VIN and
+XCS (8 x 8 um, 100 fF) holds ``sense`` low against its channel charge; XMRS
+holds ``fault`` at VIN until ``started`` rises; the supply check's long PMOS
+XMVP is switched by ``idle``, so with no sink it cannot pass; and XMPH holds
+``ibias_p``, and with it the OTA's tail and the boost's bias, until the
+supply check passes. On the four drawn leaves (``signoff sim`` of
+``powercycle`` and ``powerup`` at the three corners) the peak after a loss
+of VIN is 1.218, 1.221 and 1.279 V, the cold start's 1.217, 1.217 and
+1.234 V, and ``ready`` rises at VIN 1.547, 1.578 and 1.469 V (1.412, 1.559
+and 1.411 V before). At ff_hot, 10 uA, the peak after 50 us at 0 V is
+1.279 V against 1.204 V from a cold start: the bias block's nodes start as
+in a cold start, so the difference lies in charge kept in the core or the
+boost, which was not traced node by node; no change was tried. At the
+crossings (``signoff sim`` of ``powerup`` at all fourteen) ``ready`` now
+rises at VIN 1.616 V at ss_hot_high_vin, over the 1.6 V limit (1.539 V
+before): the supply check no longer passes while its sink is missing, and at
+ss and 105 C its long PMOS outruns the sink only near 1.6 V on a 10 us ramp.
+With ``ibias_p`` held until the mirror conducts instead (attempt 4) it read
+1.605 V. The case stays in ``signoff/pending`` with its figure.

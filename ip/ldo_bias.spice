@@ -32,11 +32,14 @@ XMOP ibias_p resistor_top vss vss sg13_hv_nmos w=20u l=4u             ; copy of 
 XMS follower_gate started startup_source vin sg13_hv_pmos w=1.2u l=4u ; lifts M2's gate until the mirror conducts; W 1.2u charges the 0.5 pF on it within the ramp, R bounds the kick
 XMSE startup_source power_down vin vin sg13_hv_pmos w=0.5u l=0.5u     ; switch, open in power-down
 
-* conduction detector: ends start-up once the mirror conducts, not ready
+* conduction detector: ends start-up once the mirror conducts
 * A conducting mirror holds M2's gate up by itself (M4), so start-up may end here; ready
-* does not switch the start-up device, so it cannot relax against it.
+* does not switch the start-up device, so it cannot relax against it. ready and the supply
+* check wait for this detector too: it reads the mirror's own current, so the power-up order
+* does not rest on charge that enable or fault kept from before a loss of VIN.
 XMDC sense mirror_gate vin vin sg13_hv_pmos w=20u l=4u                ; copy of M3: 1 uA against the fixed sink
-XMDF sense enable vss vss sg13_hv_nmos w=0.3u l=100u                  ; fixed sink, 0.2 to 0.4 uA: under half the copy
+XMDF sense vin vss vss sg13_hv_nmos w=0.3u l=100u                     ; fixed sink, 0.2 to 0.4 uA: under half the copy
+XCS sense vss cap_cmim w=8u l=8u                                      ; 100 fF: holds sense low against the sink's channel charge on a VIN ramp
 XMCS sense power_down vss vss sg13_hv_nmos w=0.5u l=0.5u              ; holds sense low in power-down
 XMI1N idle sense vss vss sg13_hv_nmos w=0.5u l=0.5u                   ; inverter, minimum NMOS
 XMI1P idle sense vin vin sg13_hv_pmos w=2u l=0.5u                     ; strong PMOS: idle follows VIN first on a ramp
@@ -48,20 +51,22 @@ XMI2P started idle vin vin sg13_hv_pmos w=0.5u l=1u                   ; weak PMO
 * The M1 copy conducts only once the Vgs/R loop regulates (M1 carries femtoamps while the
 * mirror runs on start-up current below VIN 1.45 V at ss_cold). At ff_hot the loop already
 * regulates at VIN 1.05 V, below the 1.15 V brown-out level where the regulator cannot work,
-* so a supply check joins it in series.
+* so a supply check joins it in series. fault is held at VIN until the mirror conducts.
 XMRP fault mirror_gate vin vin sg13_hv_pmos w=2u l=4u                 ; 1:10 copy of M3: 0.1 uA pull-up, trips at M1 near 10% of the mirror
 XMRV fault supply_ok regulating vss sg13_hv_nmos w=1u l=0.5u          ; switch: passes the M1 copy only with VIN above the supply check; 1u/0.5u: short, its drop at 0.1 uA is small
 XMRM regulating resistor_top vss vss sg13_hv_nmos w=10u l=2u          ; copy of M1 at its W/L 5, quarter gate: off until the loop regulates
 XMRR fault enable vin vin sg13_hv_pmos w=0.5u l=0.5u                  ; holds fault at VIN in power-down
+XMRS fault started vin vin sg13_hv_pmos w=0.5u l=0.5u                 ; holds fault at VIN until the mirror conducts
 XCF fault vin cap_cmim w=2u l=2u                                      ; 6 fF: fault rides up with a fast VIN ramp
 XMRN ready fault vss vss sg13_hv_nmos w=1u l=0.5u                     ; ready low while fault is high, also at VIN 1.15 V
 XMRQ ready fault vin vin sg13_hv_pmos w=1u l=0.5u                     ; drives the 20 fF ready line and the OTA's hold gate
 
 * supply check: supply_ok high from VIN 1.28 V at ss_cold, 1.37 V at tt, 1.29 V at ff_hot (slow ramp)
 * A long PMOS with Vsg = VIN sits near its zero temperature coefficient at 0.1 uA, so its
-* current is one function of VIN at every corner; it must outrun a tenth of the mirror,
-* which runs (on start-up current) from VIN 0.8 V on, before M1 does at ff_hot.
-XMVP supply_ok power_down vin vin sg13_hv_pmos w=0.3u l=25u           ; 0.1 uA at Vsg 1.3 to 1.4 V, spread 0.1 V over the corners; off in power-down
+* current is one function of VIN at every corner; it must outrun a tenth of the mirror.
+* With no mirror current there is no sink and the check would pass at any VIN, so the long
+* PMOS waits for the conduction detector.
+XMVP supply_ok idle vin vin sg13_hv_pmos w=0.3u l=25u                 ; 0.1 uA at Vsg 1.3 to 1.4 V, spread 0.1 V over the corners; off until the mirror conducts
 XMVQ supply_ref mirror_gate vin vin sg13_hv_pmos w=2u l=4u            ; 1:10 copy of M3: 0.08 to 0.11 uA
 XMVD supply_ref supply_ref vss vss sg13_hv_nmos w=2u l=4u             ; diode for it
 XMVN supply_ok supply_ref vss vss sg13_hv_nmos w=2u l=4u              ; 1:1 of the diode: the sink the long PMOS must outrun
@@ -78,5 +83,5 @@ XMCB follower_gate power_down vss vss sg13_hv_nmos w=0.5u l=0.5u      ; stops M2
 XMCP mirror_gate enable vin vin sg13_hv_pmos w=0.5u l=0.5u            ; shuts M3, M4 and the PMOS outputs
 
 * bias order at the release of pd
-XMPH ibias_p started vin vin sg13_hv_pmos w=2u l=0.5u                 ; holds ibias_p at VIN until the mirror conducts: the OTA's tail and ibias_b wait for its sinks; 2u/0.5u keeps it within 40 mV of VIN under M1's start-up surge
+XMPH ibias_p supply_ok vin vin sg13_hv_pmos w=2u l=0.5u               ; holds ibias_p at VIN until the supply check passes: the OTA's tail and ibias_b start after its sinks, with VIN up to regulating; 2u/0.5u keeps it within 40 mV of VIN under M1's start-up surge
 .ends ldo_bias

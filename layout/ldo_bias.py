@@ -25,14 +25,15 @@ TAP_GAP = 0.6             # Activ from a row's far edge to its tap
 # XMVQ, XMPH, XMCP. Left: XMDF upright along the edge, the rppd serpentine of 16 segments with
 # a dummy at each end, XCC under it on the vss strap. Right: N1 (M1 and XMOP as A B B A,
 # XMRM beside them), L0, L1 and L2 (the logic, inverter pairs stacked on shared lanes, with
-# XMS far from the mirror), the three small MIMs, and a well column with XMVP and XMLP
-# upright. Routes: Metal3 lanes up and down, Metal2 tracks across in three channels.
+# XMS far from the mirror), the three small MIMs with XCS above them, and a well column with
+# XMVP and XMLP upright. Routes: Metal3 lanes up and down, Metal2 tracks across in three
+# channels.
 
 # Metal2 channels: one track a net, from the lowest up
 C0 = ["resistor_top", "follower_gate", "ibias_p", "mirror_gate", "supply_ref"]
 CL = ["pd", "power_down", "sense", "supply_ok", "follower_gate", "idle", "ready", "fault",
       "enable", "started", "startup_source"]
-CT = ["fault", "sense", "started", "enable", "mirror_gate", "follower_gate", "supply_ref"]
+CT = ["fault", "sense", "enable", "mirror_gate", "follower_gate", "supply_ref"]
 Y_C0, Y_CL, Y_CT = 16.4, 35.8, 112.4
 CHANNELS = {"c0": (Y_C0, C0), "cl": (Y_CL, CL), "ct": (Y_CT, CT)}
 
@@ -244,7 +245,7 @@ def draw(layout):
         (39.0, ("XMPIN", 0.5, 0.5, "power_down", "enable"), ("XMPIP", 1.0, 0.5, "power_down", "enable", 0.0)),
         (41.4, ("XMLI", 1.0, 0.5, "enable", "pd"), ("XMSE", 0.5, 0.5, "startup_source", "power_down", 0.0)),
         (47.7, ("XMCB", 0.5, 0.5, "follower_gate", "power_down"), None),
-        (50.4, ("XMRV", 1.0, 0.5, "fault", "supply_ok"), None),
+        (50.4, ("XMRV", 1.0, 0.5, "fault", "supply_ok"), ("XMRS", 0.5, 0.5, "fault", "started", 0.0)),
     ]
     for x0, low, up in slots:
         name, w, l, nd, ng = low
@@ -277,7 +278,6 @@ def draw(layout):
         if name != "XMRV":
             dev.tie(0, tap_l0 + 1.0)
     mrv = lower["XMRV"]
-    r.to_track(mrv.gate_lane, mrv.gate_y, "cl", "supply_ok")
     x, y = mrv.pad(0)                    # regulating: one lane from XMRM's drain
     assert abs(x - x_reg) < 1e-6, (x, x_reg)
     r.lane(x, y_reg, y, "regulating")
@@ -297,13 +297,13 @@ def draw(layout):
     r.lane(x, yl, y, "follower_gate")
     r.land(x, "cl", "follower_gate")
     tap_row(cell, "ntap1", X_R, 53.4, tap_l2)
-    rect(cell, PSD, X_R - 0.18, Y_L2 - 2.0 - BAR[1] - 0.22, ms.x2 + 0.18, Y_L2 + 0.4)
+    rect(cell, PSD, X_R - 0.18, Y_L2 - 2.0 - BAR[1] - 0.22, upper["XMRS"].x2 + 0.18, Y_L2 + 0.4)
     rect(cell, NWELL, X_R - WELL, Y_L2 - 2.0 - WELL, W, tap_l2 + 2.3)   # nBuLay over the tap
 
-    # through lanes from CL up past L2: fault, sense, started, enable to CT; idle to its MIM
+    # through lanes from CL up past L2: fault, sense, enable to CT; idle to its MIM
     top_ct = {n: r.track_y("ct", n) for n in CT}
     for dev, term, net in ((upper["XMRR"], 1, "fault"), (upper["XMI1P"], "g", "sense"),
-                           (upper["XMI2P"], 1, "started"), (upper["XMPIP"], "g", "enable")):
+                           (upper["XMPIP"], "g", "enable")):
         x = dev.gate_lane if term == "g" else dev.strip(term)
         y = dev.activ[1] if term != "g" else dev.gate_y
         r.lane(x, y - 0.25, top_ct[net] + DROP, net)
@@ -338,7 +338,7 @@ def draw(layout):
     rect(cell, M1, col_x, hi - 0.08, 58.4, hi + 0.08)
     gx = column_gate(cell, col_x, 9.0)
     via_stack(cell, gx - 0.15, 8.9, gx + 0.15, 9.4, M1, M3)
-    r.to_track(gx, 9.4, "cl", "power_down")
+    r.to_track(gx, 9.4, "cl", "idle")
     lo, hi = column_mos(cell, False, col_x, 52.0, 0.3, 50.0)           # XMLP
     via_stack(cell, col_x, lo - 0.4, col_x + 0.3, lo + 0.1, M1, M3)
     r.to_track(col_x + 0.15, lo - 0.4, "cl", "enable")
@@ -375,7 +375,8 @@ def draw(layout):
     via_stack(cell, x - DROP / 2, PIN_Y["ibias_n"], x + DROP / 2, PIN_Y["ibias_n"] + DROP, M3, M4)
     rect(cell, M4, x - DROP / 2, PIN_Y["ibias_n"], W, PIN_Y["ibias_n"] + DROP)
     mph.gate()
-    r.to_track(mph.gate_lane, mph.gate_y, "ct", "started")
+    r.lane(mph.gate_lane, r.track_y("cl", "supply_ok"), mph.gate_y, "supply_ok")     # down to CL
+    r.land(mph.gate_lane, "cl", "supply_ok")
     x, y = mph.pad(1)                                   # ibias_p: down to its Metal4 pin line
     r.lane(x, y, PIN_Y["ibias_p"], "ibias_p")
     via_stack(cell, x - DROP / 2, PIN_Y["ibias_p"], x + DROP / 2, PIN_Y["ibias_p"] + DROP, M3, M4)
@@ -421,7 +422,7 @@ def draw(layout):
     rect(cell, GATPOLY, mdf_x + 0.3, 104.45, 1.6, 104.75)
     gate_contact(cell, 1.45, 104.6)
     via_stack(cell, 1.3, 104.45, 1.6, 104.95, M1, M3)
-    r.to_track(1.45, 104.95, "ct", "enable")
+    r.lane(1.45, 104.95, tap_pa + 0.92, "vin")        # gate up onto the top tap row's Metal3
     place(cell, "ptap1", {"w": "1u", "l": "10u"}, 1.8, 88.0)           # tie for XMDF's upper end
     via_stack(cell, 1.88, 92.3, 2.72, 92.8, M1, M2)
 
@@ -445,6 +446,16 @@ def draw(layout):
         r.lane(x, bot[1] - 0.5, top[0] + 0.5, "vss")
     rect(cell, M2, 1.88, 92.3, xs[0] + 0.4, 92.8)
     via_stack(cell, xs[0] + 0.1, 92.3, xs[0] + 0.4, 92.8, M2, M3)
+
+    # XCS (sense) above the small MIMs: bottom plate on the right dummy's vss lane, top plate
+    # down to the sense lane under it
+    x_vss, x_sense = xs[17] + 0.25, upper["XMI1P"].gate_lane
+    cs_y = 70.0
+    place(cell, "cmim", {"w": "8u", "l": "8u"}, x_vss - 0.25, cs_y)
+    via_stack(cell, x_vss - DROP / 2, cs_y + 2.0, x_vss + DROP / 2, cs_y + 6.0, M3, M5)
+    via_stack(cell, x_sense - DROP / 2, cs_y - 3.5, x_sense + DROP / 2, cs_y - 1.5, M3, M5)
+    via_stack(cell, x_sense - 1.0, cs_y - 3.5, x_sense + 1.0, cs_y - 1.5, M5, TM1)
+    rect(cell, TM1, x_sense - 0.82, cs_y - 3.5, x_sense + 0.82, cs_y + 7.82)
 
     cc = (4.0, 5.4)                     # XCC: Metal5 plate onto the vss strap, top plate to C0
     place(cell, "cmim", {"w": "18u", "l": "18u"}, *cc)
