@@ -61,13 +61,16 @@ XCF fault vin cap_cmim w=2u l=2u                                      ; 6 fF: fa
 XMRN ready fault vss vss sg13_hv_nmos w=1u l=0.5u                     ; ready low while fault is high, also at VIN 1.15 V
 XMRQ ready fault vin vin sg13_hv_pmos w=1u l=0.5u                     ; drives the 20 fF ready line and the OTA's hold gate
 
-* supply check: supply_ok high from VIN 1.28 V at ss_cold, 1.37 V at tt, 1.29 V at ff_hot (slow ramp)
-* A long PMOS with Vsg = VIN sits near its zero temperature coefficient at 0.1 uA, so its
-* current is one function of VIN at every corner; it must outrun a tenth of the mirror.
-* With no mirror current there is no sink and the check would pass at any VIN, so the long
-* PMOS waits for the conduction detector.
-XMVP supply_ok idle vin vin sg13_hv_pmos w=0.3u l=25u                 ; 0.1 uA at Vsg 1.3 to 1.4 V, spread 0.1 V over the corners; off until the mirror conducts
-XMVQ supply_ref mirror_gate vin vin sg13_hv_pmos w=2u l=4u            ; 1:10 copy of M3: 0.08 to 0.11 uA
+* supply check: supply_ok high from VIN 1.27 V at ss_cold, 1.37 V at tt, 1.29 V at ff_hot (slow ramp)
+* A long PMOS with Vsg = VIN sits near its zero temperature coefficient at this current, so
+* its current is one function of VIN at every corner; it must outrun a fifth of the mirror.
+* A 1:5 sink, with the PMOS short enough to match it, doubles the current that moves
+* supply_ok against a 1:10 check, so on a 10 us ramp at ss and 105 C it passes within
+* 0.2 V of VIN beyond its threshold. With no mirror current
+* there is no sink and the check would pass at any VIN, so the long PMOS waits for the
+* conduction detector.
+XMVP supply_ok idle vin vin sg13_hv_pmos w=0.3u l=13u                 ; 0.2 uA at Vsg 1.3 to 1.4 V, spread 0.1 V over the corners; off until the mirror conducts
+XMVQ supply_ref mirror_gate vin vin sg13_hv_pmos w=4u l=4u            ; 1:5 copy of M3: 0.16 to 0.22 uA
 XMVD supply_ref supply_ref vss vss sg13_hv_nmos w=2u l=4u             ; diode for it
 XMVN supply_ok supply_ref vss vss sg13_hv_nmos w=2u l=4u              ; 1:1 of the diode: the sink the long PMOS must outrun
 

@@ -332,7 +332,7 @@ def draw(layout):
     rect(cell, NWELL, 54.0, 6.3, W, H - 8.13)
     place(cell, "ntap1", {"w": "1u", "l": "124u"}, 58.3, 7.0)
     rect(cell, M1, 58.38, 7.08, 59.22, 130.92)
-    lo, hi = column_mos(cell, False, col_x, 8.0, 0.3, 25.0)            # XMVP
+    lo, hi = column_mos(cell, False, col_x, 8.0, 0.3, 13.0)            # XMVP
     via_stack(cell, col_x, lo - 0.4, col_x + 0.3, lo + 0.1, M1, M3)
     r.to_track(col_x + 0.15, lo, "cl", "supply_ok")
     rect(cell, M1, col_x, hi - 0.08, 58.4, hi + 0.08)
@@ -355,7 +355,7 @@ def draw(layout):
     tap_pa = Y_PA + TAP_GAP
     mrp = Mos(cell, False, 1.0, Y_PA, False, 1, 2.0, 4.0)
     mir = Mos(cell, False, 6.48, Y_PA, False, 8, 10.0, 4.0)
-    mvq = Mos(cell, False, mir.x2 + 0.8, Y_PA, False, 1, 2.0, 4.0)
+    mvq = Mos(cell, False, mir.x2 + 0.8, Y_PA, False, 1, 4.0, 4.0)
     mph = Mos(cell, False, mvq.x2 + 0.8, Y_PA, False, 1, 2.0, 0.5)
     mcp = Mos(cell, False, 50.5, Y_PA, False, 1, 0.5, 0.5)
     for dev in (mrp, mir, mvq):
