@@ -216,7 +216,14 @@ Power-up with pd low
   If you tie pd low, the regulator starts with VIN. The bias is ready at the
   VIN of the row "VIN at which the bias is ready", and VOUT settles and peaks
   as the rows "Settling on a 10 us VIN ramp" and "Peak on a 10 us VIN ramp"
-  give (bench ``powerup``, curves above).
+  give (bench ``powerup``, curves above). The bias block holds the pass gate
+  at VIN until its mirror conducts, its loop regulates and VIN passes a
+  supply check, and it starts the OTA's and the boost's bias at that supply
+  check. Each of these steps reads the mirror's own current, so the
+  power-up rows also hold on a 10 us ramp after VIN has fallen to 0 V in
+  1 us and stayed there for 50 or 500 us: the rows "Settling on a 10 us VIN
+  ramp after 50 or 500 us at 0 V" and "Peak on that ramp" give the result
+  (bench ``powercycle``).
 
 Brown-out
   When VIN dips below VOUT's level, VOUT follows it down, and it returns to
@@ -236,10 +243,9 @@ Release to a light load
   is back in its band, and for about 1.5 us afterwards a return path brings
   the gate back towards its light-load level; the rows "Recovery after a
   release from 1 mA to 10 or 50 uA" give the result (bench ``release``). At
-  the crossings of the ranges (slow devices with high VIN, fast devices with
-  low VIN, and others; ``make crossings``) the recovery after a release to
-  10 uA is 844 ns at worst, and every row of the benches run there is met
-  (the project's overview, section Crossings).
+  some crossings of the ranges (``make crossings``) the recovery after a
+  release to 10 uA exceeds 1000 ns (1826 ns at worst) and the peak exceeds
+  1.32 V (1.3299 V at worst). Both misses are listed in ``signoff/pending``.
 
 Verilog-A model
 ---------------

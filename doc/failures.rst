@@ -792,17 +792,29 @@ XCS (8 x 8 um, 100 fF) holds ``sense`` low against its channel charge; XMRS
 holds ``fault`` at VIN until ``started`` rises; the supply check's long PMOS
 XMVP is switched by ``idle``, so with no sink it cannot pass; and XMPH holds
 ``ibias_p``, and with it the OTA's tail and the boost's bias, until the
-supply check passes. On the four drawn leaves (``signoff sim`` of
-``powercycle`` and ``powerup`` at the three corners) the peak after a loss
-of VIN is 1.218, 1.221 and 1.279 V, the cold start's 1.217, 1.217 and
-1.234 V, and ``ready`` rises at VIN 1.547, 1.578 and 1.469 V (1.412, 1.559
-and 1.411 V before). At ff_hot, 10 uA, the peak after 50 us at 0 V is
-1.279 V against 1.204 V from a cold start: the bias block's nodes start as
-in a cold start, so the difference lies in charge kept in the core or the
-boost, which was not traced node by node; no change was tried. At the
-crossings (``signoff sim`` of ``powerup`` at all fourteen) ``ready`` now
-rises at VIN 1.616 V at ss_hot_high_vin, over the 1.6 V limit (1.539 V
-before): the supply check no longer passes while its sink is missing, and at
-ss and 105 C its long PMOS outruns the sink only near 1.6 V on a 10 us ramp.
-With ``ibias_p`` held until the mirror conducts instead (attempt 4) it read
-1.605 V. The case stays in ``signoff/pending`` with its figure.
+supply check passes. With the check now waiting for its sink, ``ready`` at
+the crossing ss_hot_high_vin rose at VIN 1.616 V (1.539 V before, when the
+check passed while the sink was missing); the slow-ramp threshold there is
+1.41 V, and the small excess current of a 1:10 check moved ``supply_ok``
+too slowly on a 10 us ramp. Attempt 5: a 1:5 sink with XMVP 0.6 um wide:
+1.584 V there, but the wider PMOS raised the threshold at the cold corners
+(1.48 V at ss, -40 C, fast resistors), and ``ready`` rose at 1.635 V at
+ss_cold_fast_passives. Fix: a 1:5 sink with XMVP at its former width and
+half its length (0.3/13 um), which keeps the slow-ramp thresholds within
+7 mV of the 1:10 check's at six corners (1.27 V at ss_cold, 1.29 V at
+ff_hot, 1.20 V at ff, 105 C, slow passives) and doubles the current that
+moves ``supply_ok``.
+
+On the four drawn leaves (``signoff sim`` of ``powercycle`` and ``powerup``
+at the three corners) the peak after a loss of VIN is 1.218, 1.221 and
+1.307 V, the cold start's 1.217, 1.217 and 1.244 V, and ``ready`` rises at
+VIN 1.499, 1.578 and 1.415 V (1.412, 1.559 and 1.411 V before). At the
+fourteen crossings (``signoff sim sweeps/crossings.toml powerup``) ``ready``
+rises at 1.338 to 1.592 V (1.558 V at ss_hot_high_vin). At ff_hot, 10 uA,
+the peak after 50 us at 0 V is 1.307 V against 1.244 V from a cold start:
+the bias block's nodes start as in a cold start, so the difference lies in
+charge kept in the core or the boost, which was not traced node by node; no
+change was tried. The brown-out bench at the crossing
+ss_cold_fast_passives stops with a time step too small at the start of the
+dip (1.204 ms); with 10 GOhm from each node instead of 1 TOhm it runs
+(VOUT 1.2009 V, peak 1.2265 V).

@@ -27,6 +27,8 @@ FIGURES = [
     ("psrr", "min", CORNERS, "PSRR at 10 kHz, 1 mA", "40 min"),
     ("powerup_settle", "max", CORNERS, "Settling on a 10 us VIN ramp, 10 uA and 1 mA", "20 max"),
     ("powerup_peak", "max", CORNERS, "Peak on a 10 us VIN ramp, 10 uA and 1 mA", "1.32 max"),
+    ("powercycle_settle", "max", CORNERS, "Settling on a 10 us VIN ramp after 50 or 500 us at 0 V", "20 max"),
+    ("powercycle_peak", "max", CORNERS, "Peak on that ramp, 10 uA and 1 mA", "1.32 max"),
     ("enable_settle", "max", CORNERS, "Settling after the release of pd, 10 uA and 1 mA", "20 max"),
     ("enable_peak", "max", CORNERS, "Peak after the release of pd, 10 uA and 1 mA", "1.32 max"),
     ("ready_by_1v6", "max", CORNERS, "VIN at which the bias is ready, 10 us ramp", "1.6 max"),

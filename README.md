@@ -36,7 +36,7 @@ Each block is one SPICE subcircuit under `ip/`, with the reason for each size be
 | ldo_pass | vin gate vout replica | pass PMOS 600u/0.5u in 240 fingers, replica of one finger |
 | ldo_miller | gate vout vss | Cc 10 pF of cap_cmim in series with Rz 4 kOhm of rppd |
 | ldo_divider | sense fb vss | eight 30 kOhm rhigh units, 1:1, 5 uA, with 1 pF across the upper half |
-| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by a conduction detector, ready from a regulation detector (M1 copy) in series with a supply check, pd level shifter, ibias_p held at VIN until the mirror conducts, so that the OTA's tail starts after its folding sinks |
+| ldo_bias | vin pd ibias_n ibias_p ready vss | Vgs/R self-biased mirror on 600 kOhm of rppd with 0.5 pF on the follower's gate as its dominant pole, start-up device switched off by a conduction detector, ready from a regulation detector (M1 copy) in series with a supply check, pd level shifter, ibias_p held at VIN until the supply check passes, so that the OTA's tail starts after its folding sinks; ready and the supply check wait for the conduction detector, so the power-up order does not rest on charge left from before a loss of VIN |
 | ldo_cout | vout vss | 25 cap_cmim units of 52u x 52u, 101 pF |
 
 | Pin | Direction | Function |
@@ -134,7 +134,7 @@ The macro is 520 x 321.53 um, 0.167 mm^2 on its outline. Its top row holds the b
 | ldo_miller | 100 x 84 um | four 41 um cmim units, bottom plates on vout, Rz on the gate side |
 | ldo_divider | 63 x 53 um | eight rhigh units in common centroid (U L L U U L L U) with a dummy at each end, fb tapped at the centre, Cff with its top plate on fb |
 | ldo_core | 343 x 140 um, 48,004 um^2 | the OTA on the left, a routing column, the pass device with the Miller network below it, the divider under the OTA; vin on TopMetal1 |
-| ldo_bias | 60 x 140 um, 8,390 um^2 | M3, M4 and their copies (XMON, XMDC) as eight fingers on one gate, M3 and M4 on one centroid, XMRP and XMVQ at its ends; M1 and XMOP as A B B A with XMRM on the same gate bar; the 600 kOhm rppd as one serpentine of 16 segments with a dummy at each end; the start-up device about 80 um from the mirror |
+| ldo_bias | 60 x 140 um, 8,390 um^2 | M3, M4 and their copies (XMON, XMDC) as eight fingers on one gate, M3 and M4 on one centroid, XMRP and XMVQ at its ends; M1 and XMOP as A B B A with XMRM on the same gate bar; the 600 kOhm rppd as one serpentine of 16 segments with a dummy at each end; the start-up device about 80 um from the mirror; XCS (sense) over the routing above the small MIMs |
 | ldo_boost | 115 x 140 um, 16,080 um^2 | both comparator pairs D A B B A D in their tails' wells, their load mirrors A B A B A A B A B A under them; droop, rise, line and output-sink mirrors with the diode fingers among the outputs; MIM bottom plates on vout, VIN and vss; the clamp section (its 1:30 replica of the pass device) at the right edge, beside the core |
 | ldo_cout | 520 x 181 um | 25 cmim units of 52 x 52 um in 9 x 3 places (the middle row's ends left free), bottom plates joined in one Metal5 sheet on vss, top plates in one TopMetal1 sheet on vout |
 
@@ -206,6 +206,7 @@ The benches under `bench/` are plain ngspice decks. Each feeds VIN from `{vdd}` 
 | enable | pd released with VIN settled, at 10 uA and 1 mA: peak and settling |
 | powerup | 10 us VIN ramp: settling, peak, VIN at ready |
 | brownout | 1 ms VIN ramp, dip to 1.15 V and back |
+| powercycle | VIN settled, down to 0 V in 1 us, 50 or 500 us at 0 V (`toff`), back on a 10 us ramp, pd low: peak and settling from the start of the ramp |
 | quiescent | VIN current less load current at 10 uA |
 | biasstart | ldo_bias alone on 10 us and 1 ms ramps: start-up device current as a share of the mirror current |
 | biaspins | ldo_bias with the OTA's diode loads: both bias currents with their sign, and the off state |
@@ -238,7 +239,7 @@ The three corners of the sign-off pair slow devices with low VIN, cold and slow 
 
 The regulation, quiescent, biaspins, clamp (a row of 30 mismatch samples) and headroom benches are not run there. The whole run took about 90 minutes at two benches at a time.
 
-The first whole run, before the boost and the array were drawn (boost as schematic, the bias block drawn for the later crossings), gave 532 row figures. At ss, 105 C, 2.4 V (the case that the review found) the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed: `ready` at VIN 1.643 V at ss_hot_high_vin (mended: XCE in the bias block, 1.539 V), the brown-out bench at fs_cold_fast_res_slow_cap stopped on a time step too small (mended: 1 TOhm from each node, VOUT 1.2002 V), and the release to 10 uA at ff_hot_low_vin recovered in 1350 ns (not mended). The stretch goal for the undershoot was missed at seven crossings (137.8 mV at worst); it gates nothing.
+The first whole run, before the boost and the array were drawn (boost as schematic, the bias block drawn for the later crossings), gave 532 row figures. At ss, 105 C, 2.4 V (the case that the review found) the release to 10 uA recovers in 885 ns and peaks at 1.309 V. Three cases missed: `ready` at VIN 1.643 V at ss_hot_high_vin (mended then by XCE in the bias block, 1.539 V; with the power-up order of today it reads 1.558 V, see below), the brown-out bench at fs_cold_fast_res_slow_cap stopped on a time step too small (mended: 1 TOhm from each node, VOUT 1.2002 V), and the release to 10 uA at ff_hot_low_vin recovered in 1350 ns (not mended). The stretch goal for the undershoot was missed at seven crossings (137.8 mV at worst); it gates nothing.
 
 After the boost and the array were drawn, the release bench alone was run again at the fourteen crossings (`BENCHES=release make crossings`, the four leaves extracted). It misses at several of them, and both cases stay in `signoff/pending`:
 
@@ -254,7 +255,9 @@ After the boost and the array were drawn, the release bench alone was run again 
 | ss_hot_high_vin | 1.3198 / 1.3161 V | 1.1823 V | 960 / 646 ns |
 | ff_hot_slow_passives | 1.3150 / 1.3115 V | 1.1786 V | 961 / 625 ns |
 
-The other five crossings hold the release rows (peak 1.300 V or less, recovery 570 ns or less). The limits are 1.32 V for the peak and 1000 ns for the recovery. The other benches were not run again on the drawn leaves.
+The other five crossings hold the release rows (peak 1.300 V or less, recovery 570 ns or less). The limits are 1.32 V for the peak and 1000 ns for the recovery. The recovery after a release to 10 uA also fails at ff, 2.4 V, -40 C with fast passives, which the crossings do not run: VOUT dips just under the 2% band after the peak there, as at ff_cold_low_vin.
+
+With the bias block's power-up order as it is now (ready, the supply check and the OTA's bias wait for the conduction detector), the powerup and brownout benches were run again at the fourteen crossings (`signoff sim sweeps/crossings.toml powerup brownout`, the four leaves extracted). Peak and settling at power-up hold everywhere (1.232 V and 15.0 us at worst), and ready rises at VIN 1.338 to 1.592 V (1.592 V at ss_cold_fast_passives, 1.558 V at ss_hot_high_vin). The brown-out rows hold at thirteen crossings (peak 1.287 V at worst); at ss_cold_fast_passives the brown-out transient stops with a time step too small at the start of the dip, and runs with 10 GOhm from each node instead of 1 TOhm (VOUT 1.2009 V, peak 1.2265 V); that case is in `signoff/pending`. The powercycle bench, run once at ss, -40 C, 2.4 V with slow passives (crossing ss_cold_high_vin) and at ff, -40 C, 2.4 V with fast passives (ff_hot with `--at temp=-40`), peaks at 1.222 and 1.269 V and settles within 10.6 us. The other benches were not run again on the drawn leaves.
 
 The crossings are not in CI.
 
