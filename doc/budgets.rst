@@ -28,7 +28,7 @@ The worst of 90 samples lies 10.1 mV from 1.2 V in the last CI run (11.5 mV in t
 Quiescent current
 -----------------
 
-At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 24.6 uA (``quiescent`` in the last whole CI run, on the four leaves extracted; 24.5 uA in the former run on the extracted core). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin; they were taken before this round's changes to the OTA (plain mirror load, replica diode fed from the replica) and the boost (line path, soft start), which were not measured block by block again. The plan's branches are grouped to match.
+At tt, VIN 2.1 V and 10 uA load, the VIN current less the load current is 24.8 uA (``quiescent`` in the last whole CI run, on the four leaves extracted; 24.5 uA in the former run on the extracted core). The block currents come from the block benches and harnesses at the same corner, each measured at the block's own VIN pin; they were taken before this round's changes to the OTA (plain mirror load, replica diode fed from the replica) the boost (line path, soft start) and the bias block (a 1:5 supply check, about 0.1 uA more), which were not measured block by block again. The plan's branches are grouped to match.
 
 ==================================================  =======  =========================================================
 Branch                                              Plan     Simulated

@@ -207,10 +207,11 @@ Start-up with pd held
   VIN ramps over 10 us while pd is held high, and pd is released 20 us after
   VIN has reached its level. The rows "Settling after the release of pd" and
   "Peak after the release of pd" give the result at 10 uA and 1 mA. At the
-  release the bias block holds the OTA's tail off until its mirror conducts,
-  so the tail starts after the folding sinks, and the boost's sink that pulls
-  the gate down when VOUT is low is soft-started over about 3 us, so that
-  VOUT does not overshoot while the divider's node trails the output.
+  release the bias block holds the OTA's tail off until its mirror conducts
+  and VIN passes its supply check, so the tail starts after the folding
+  sinks, and the boost's sink that pulls the gate down when VOUT is low is
+  soft-started over about 3 us, so that VOUT does not overshoot while the
+  divider's node trails the output.
 
 Power-up with pd low
   If you tie pd low, the regulator starts with VIN. The bias is ready at the

@@ -151,7 +151,7 @@ A third review read the whole regulator at transistor level as first built, with
      - pd released with VIN already up: VOUT overshoots to 1.337 V at ff_hot and 1.61 V at sf, 2.4 V, -40 C, because fb trails vout while the gate is pulled down fast
      - Project rows
      - Soft start: the boost's fb-low sink takes its gate from a diode with 0.34 pF fed 0.125 uA, so it comes on over about 3 us after a release of pd
-     - Bench ``enable`` at 10 uA and 1 mA, rows ``enable_peak`` and ``enable_settle``: peak 1.208, 1.212 and 1.218 V, settling 8.8, 9.9 and 8.0 us (the bias block now holds the OTA's tail off until its mirror conducts, so the soft start runs its full 3 us). Met. Power-up settling on the 10 us ramp: 12.3, 16.4 and 10.4 us (limit 20). At the eight crossings, the mixed corners included: peak 1.215 V, settling 10.2 us at worst (``make crossings`` on this tree).
+     - Bench ``enable`` at 10 uA and 1 mA, rows ``enable_peak`` and ``enable_settle``: peak 1.208, 1.212 and 1.218 V, settling 8.8, 9.9 and 8.0 us (the bias block holds the OTA's tail off until its mirror conducts, and now also until VIN passes the supply check, so the soft start runs its full 3 us). Met. Power-up settling on the 10 us ramp: 12.3, 16.4 and 10.4 us (limit 20). At the eight crossings, the mixed corners included: peak 1.215 V, settling 10.2 us at worst (``make crossings`` on this tree).
 
 Review of the landed regulator
 ------------------------------
@@ -181,12 +181,12 @@ A fourth review, held on the regulator as landed with its core drawn and extract
      - The boost's clamp tripped at 9.0 to 9.2 uA of pass current with about 12% sigma, 3 sigma from the light-load pass current; a 3 sigma draw stretched the 10 uA release at ss_cold to 1790 ns
      - Project row
      - A 1:30 replica of eight pass fingers and a 0.18 uA sink: the clamp trips near 5.5 uA with half the sigma
-     - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: worst of 30 samples 6.64, 6.91 and 5.63 uA (5.7, 5.8 and 4.9 uA nominal, ``signoff sim`` of ``clamp``). Met, with 0.09 uA to spare at ss_cold. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met. That run preceded the drawn boost, which adds about 150 ns to the nominal recovery at ss_cold (583 ns in the CI run); the mismatch run was not repeated on the drawn boost.
+     - Bench ``clamp``, row ``clamp_trip`` over 30 mismatch samples at each corner: worst of 30 samples 6.45, 6.78 and 5.42 uA (5.7, 5.8 and 4.9 uA nominal, ``signoff sim`` of ``clamp``). Met, with 0.22 uA to spare at ss_cold. The release from 1 mA to 10 uA at ss_cold over 30 mismatch samples, run once outside CI (``signoff sim`` of ``release`` with a scratch row of 30 samples, boost as schematic): recovery 442.9 to 563.5 ns, worst sample 25; peak 1.2788 to 1.2944 V. Met. That run preceded the drawn boost, which adds about 150 ns to the nominal recovery at ss_cold (583 ns in the CI run); the mismatch run was not repeated on the drawn boost.
    * - R12
      - VIN lost for 50 to 500 us: charge left on ``enable`` made the next 10 us ramp peak at 1.42 V (tt)
      - Binding row
      - Every power-up step waits for the mirror's conduction detector
-     - ``powercycle``: peak 1.218, 1.221, 1.279 V. Met
+     - ``powercycle``: peak 1.218, 1.221, 1.307 V. Met
    * - P4
      - The macro's outline would be 0.22 mm^2 with the array beside the row; a clamp replica inside the pass array would route the clamp node 260 to 370 um to the boost
      - Area, release

@@ -51,49 +51,51 @@ Bias crosses block boundaries as currents: ibias_n (about 1 uA out of ldo_bias i
 
 ## Results
 
-The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone with an empty HOME, 1907 s on 8 cores), which ran `signoff run` on each configuration; every configuration ended SIGNOFF PASS. In `signoff/lomita_rail.toml` every bench simulates the four drawn leaves (ldo_core, ldo_bias, ldo_boost, ldo_cout), each extracted with its wiring capacitance, joined by the schematic top level (marked extracted). The rows marked macro come from `signoff/lomita_rail_macro.toml`, which extracts the whole macro at once with the routes between the blocks. The rows of `signoff/lomita_rail_op.toml` simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
+The figures below come from one whole CI run of this tree (`.ci/run` on a clean clone with an empty HOME, 2483 s on 8 cores), which ran `signoff run` on each configuration; every configuration ended SIGNOFF PASS. In `signoff/lomita_rail.toml` every bench simulates the four drawn leaves (ldo_core, ldo_bias, ldo_boost, ldo_cout), each extracted with its wiring capacitance, joined by the schematic top level (marked extracted). The rows marked macro come from `signoff/lomita_rail_macro.toml`, which extracts the whole macro at once with the routes between the blocks. The rows of `signoff/lomita_rail_op.toml` simulate schematics only. Each entry is the worst value at that corner. Corners are tt (2.1 V, 27 C), ss_cold (ss, 1.8 V, -40 C, res and cap wcs) and ff_hot (ff, 2.4 V, 105 C, res and cap bcs). `signoff/pending` lists every row that is not met and every part not built yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1940 to 1.2091 | 1.1943 to 1.2088 | 1.1944 to 1.2101 | extracted | met |
+| VOUT over line and load, 30 mismatch samples | 1.16 to 1.24 V | 1.1924 to 1.2059 | 1.1930 to 1.2055 | 1.1926 to 1.2071 | extracted | met |
 | VOUT after release of pd, 10 uA and 1 mA | 1.16 to 1.24 V | 1.2000 | 1.2000 | 1.2000 | extracted | met |
 | Phase margin, 10 uA / 1 mA | 45 deg min | 58.1 / 96.9 | 60.2 / 103 | 59.0 / 87.9 | extracted | met |
 | Undershoot, 50 uA to 1 mA, 10 ns edges | 200 mV max | 133 | 120 | 148 | extracted | met |
 | Undershoot, stretch goal | 120 mV max | 133 | 120 | 148 | extracted | missed at tt and ff_hot (stretch); three attempts in the design failures |
 | Recovery after the step | 1000 ns max | 387 | 392 | 380 | extracted | met |
 | PSRR at 10 kHz, 1 mA | 40 dB min | 45.5 | 46.3 | 44.4 | extracted | met |
-| Power-up settling, 10 us ramp | 20 us max | 12.2 | 15.5 | 11.0 | extracted | met |
-| Power-up peak | 1.32 V max | 1.216 | 1.206 | 1.212 | extracted | met |
+| Power-up settling, 10 us ramp | 20 us max | 12.7 | 16.7 | 11.0 | extracted | met |
+| Power-up peak | 1.32 V max | 1.217 | 1.217 | 1.244 | extracted | met |
+| Power-up after 50 or 500 us at 0 V (VIN down in 1 us): settling | 20 us max | 11.7 | 15.0 | 11.5 | extracted | met |
+| Power-up after 50 or 500 us at 0 V: peak | 1.32 V max | 1.218 | 1.221 | 1.307 | extracted | met |
 | Start-up device current after start-up | 1% max | 0.00042 | 0.00033 | 0.00076 | extracted | met |
-| Quiescent current at 10 uA load | 120 uA max | 24.6 |  |  | extracted | met |
+| Quiescent current at 10 uA load | 120 uA max | 24.8 |  |  | extracted | met |
 | Model undershoot against transistors, same step | 15% max | 4.9 |  |  | model, extracted | met |
 | Core alone: phase margin at 10 uA | 45 deg min | 59.5 | 62.8 | 57.1 | extracted | met (ldo_core) |
 | Release peak, 1 mA to 50 uA | 1.32 V max | 1.302 | 1.292 | 1.314 | extracted | met |
-| Release recovery, 1 mA to 50 uA | 1000 ns max | 315 | 270 | 358 | extracted | met |
+| Release recovery, 1 mA to 50 uA | 1000 ns max | 316 | 270 | 358 | extracted | met |
 | Release to 10 or 50 uA: peak | 1.32 V max | 1.305 | 1.295 | 1.319 | extracted | met |
 | Release to 10 or 50 uA: lowest VOUT after the peak | 1.16 V min | 1.190 | 1.193 | 1.178 | extracted | met |
 | Release to 10 or 50 uA: recovery | 1000 ns max | 646 | 583 | 689 | extracted | met |
 | Pulse train, six 1 mA pulses of 100 ns every 200 ns: drop | 200 mV max | 146 | 138 | 161 | extracted | met |
 | Pulse train: peak | 1.32 V max | 1.250 | 1.245 | 1.268 | extracted | met |
-| Clamp trip, 30 mismatch samples | 7 uA max | 6.64 | 6.91 | 5.63 | extracted | met |
+| Clamp trip, 30 mismatch samples | 7 uA max | 6.45 | 6.78 | 5.42 | extracted | met |
 | Line step 1.8 to 2.4 V and back, 1 us edges: rise / fall | 200 mV max | 142 / 108 | 122 / 92.0 | 168 / 124 | extracted | met |
-| Enable with VIN up: peak | 1.32 V max | 1.220 | 1.219 | 1.215 | extracted | met |
-| Enable with VIN up: settling | 20 us max | 9.56 | 10.7 | 8.51 | extracted | met |
+| Enable with VIN up: peak | 1.32 V max | 1.220 | 1.219 | 1.218 | extracted | met |
+| Enable with VIN up: settling | 20 us max | 9.01 | 10.3 | 8.20 | extracted | met |
 | Burst: drop when 1 mA returns 0.1 to 1 us after a release | 200 mV max | 149 | 134 | 166 | extracted | met |
 | Burst: release peak | 1.32 V max | 1.305 | 1.294 | 1.319 | extracted | met |
 | Brown-out, VOUT after a 1 ms ramp and a dip to 1.15 V | 1.16 to 1.24 V | 1.2002 | 1.2002 | 1.2010 | extracted | met |
 | Brown-out, highest VOUT | 1.32 V max | 1.254 | 1.218 | 1.277 | extracted | met |
-| VOUT with pd high, before / after operation | 0.05 V max | 0.000016 / 0.000043 | 0.000022 / 0.000032 | 0.00044 / 0.00037 | extracted | met |
-| VIN current with pd high, before / after operation | 1 uA max | 0.021 / 0.085 | 0.011 / 0.062 | 0.067 / 0.15 | extracted | met |
-| Lowest VOUT at power-up / function / enable | -0.05 V min | -0.00022 / -0.000056 / -0.00016 | -0.00076 / -0.00028 / -0.00051 | 0 / 0 / 0 | extracted | met |
-| VIN when ready rises, 10 us ramp | 1.6 V max | 1.412 | 1.559 | 1.411 | extracted | met |
+| VOUT with pd high, before / after operation | 0.05 V max | 0.000016 / 0.000051 | 0.000022 / 0.000034 | 0.00044 / 0.00038 | extracted | met |
+| VIN current with pd high, before / after operation | 1 uA max | 0.021 / 0.086 | 0.011 / 0.062 | 0.067 / 0.15 | extracted | met |
+| Lowest VOUT at power-up / function / enable | -0.05 V min | -0.00055 / -0.00057 / -0.00066 | -0.00080 / -0.00049 / -0.00075 | 0 / 0 / -0.00027 | extracted | met |
+| VIN when ready rises, 10 us ramp | 1.6 V max | 1.499 | 1.578 | 1.415 | extracted | met |
 | Line regulation, 1 mA / load regulation, VIN at the corner's | 3.3 mV/V / 2 mV/mA max | 0.00833 / 0.277 | 0.00667 / 0.177 | 0.0317 / 0.890 | extracted | met |
-| Dropout at 1 mA (VOUT 2% low) | 600 mV max | 182 | 337 | 97.2 | extracted | met |
+| Dropout at 1 mA (VOUT 2% low) | 600 mV max | 189 | 337 | 109 | extracted | met |
 | Output noise 10 Hz to 100 kHz, 1 mA | 40 uVrms max | 26.1 | 25.8 | 26.1 | extracted | met |
-| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.000095 | 0 / 0.00011 | 0 / 0.000083 | extracted | met |
+| Bias loop after a release of pd: current ripple / fall of ready | 1% / 10% max | 0 / 0.000095 | 0 / 0.00017 | 0 / 0.000083 | extracted | met |
 | Bias core current once started, 10 us and 1 ms ramps | 0.5 to 2 uA | 1.01 | 1.09 | 0.845 | extracted | met |
-| Bias currents ibias_n / ibias_p, into the OTA's own diodes | 0.5 to 2 uA | 0.999 / 0.999 | 1.08 / 1.05 | 0.837 / 0.853 | extracted | met |
-| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.0000022 | 0.00000000072 | 0.00090 | schematic | met |
+| Bias currents ibias_n / ibias_p, into the OTA's own diodes | 0.5 to 2 uA | 0.999 / 0.999 | 1.08 / 1.05 | 0.837 / 0.852 | extracted | met |
+| Boost slow-path current when settled, 30 mismatch samples | 1 uA max | 0.0000021 | 0.00000000068 | 0.00088 | schematic | met |
 | Least Vds over Vdsat, OTA signal path and boost bias sinks | 50 mV min | 111.6 | 63.88 | 108.7 | schematic | met |
 | Replica drain from vout, 10 uA and 1 mA, VIN 1.8 to 2.4 V | 50 mV max | 34.5 | 31.1 | 39.1 | schematic | met |
 | Least folding-branch current, 0 to 1 mA, VIN 1.8 to 2.4 V | 1 uA min | 2.43 | 2.63 | 2.00 | schematic | met |
@@ -156,7 +158,7 @@ Where each row is judged: the rows of `signoff/lomita_rail_macro.toml` (phase ma
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all seven configurations ended SIGNOFF PASS. `signoff/pending` holds the two 'tool:' rows, whose own check (`make rules`) stands in, and the project's own open items: the release peak and the release recovery, which miss at some crossings outside CI on the drawn leaves, and CI's time. The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1907 s on 8 cores, over the 30 minutes aimed at; on 2 cores expect about three times as long.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3 and `signoff`, the project's sign-off command, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run all seven configurations ended SIGNOFF PASS. `signoff/pending` holds the two 'tool:' rows, whose own check (`make rules`) stands in, and the project's own open items: the release peak and the release recovery, which miss at some crossings outside CI on the drawn leaves, the brown-out transient that stops on a time step at one crossing, and CI's time. The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 2483 s on 8 cores, over the 30 minutes aimed at; on 2 cores expect about three times as long.
 
 | Command | What it does |
 |---|---|
