@@ -66,9 +66,8 @@ XMRQ ready fault vin vin sg13_hv_pmos w=1u l=0.5u                     ; drives t
 * its current is one function of VIN at every corner; it must outrun a fifth of the mirror.
 * A 1:5 sink, with the PMOS short enough to match it, doubles the current that moves
 * supply_ok against a 1:10 check, so on a 10 us ramp at ss and 105 C it passes within
-* 0.2 V of VIN beyond its threshold. With no mirror current
-* there is no sink and the check would pass at any VIN, so the long PMOS waits for the
-* conduction detector.
+* 0.2 V of VIN beyond its threshold. With no mirror current there is no sink and the check
+* would pass at any VIN, so the long PMOS waits for the conduction detector.
 XMVP supply_ok idle vin vin sg13_hv_pmos w=0.3u l=13u                 ; 0.2 uA at Vsg 1.3 to 1.4 V, spread 0.1 V over the corners; off until the mirror conducts
 XMVQ supply_ref mirror_gate vin vin sg13_hv_pmos w=4u l=4u            ; 1:5 copy of M3: 0.16 to 0.22 uA
 XMVD supply_ref supply_ref vss vss sg13_hv_nmos w=2u l=4u             ; diode for it
