@@ -224,7 +224,8 @@ Power-up with pd low
   power-up rows also hold on a 10 us ramp after VIN has fallen to 0 V in
   1 us and stayed there for 50 or 500 us: the rows "Settling on a 10 us VIN
   ramp after 50 or 500 us at 0 V" and "Peak on that ramp" give the result
-  (bench ``powercycle``).
+  (bench ``powercycle``: peak 1.218, 1.221 and 1.307 V, settling 11.7, 15.0
+  and 11.5 us at tt, ss_cold and ff_hot).
 
 Brown-out
   When VIN dips below VOUT's level, VOUT follows it down, and it returns to
