@@ -801,8 +801,9 @@ too slowly on a 10 us ramp. Attempt 5: a 1:5 sink with XMVP 0.6 um wide:
 (1.48 V at ss, -40 C, fast resistors), and ``ready`` rose at 1.635 V at
 ss_cold_fast_passives. Fix: a 1:5 sink with XMVP at its former width and
 half its length (0.3/13 um), which keeps the slow-ramp thresholds within
-7 mV of the 1:10 check's at six corners (1.27 V at ss_cold, 1.29 V at
-ff_hot, 1.20 V at ff, 105 C, slow passives) and doubles the current that
+7 mV of the 1:10 check's at six corners (bias block schematic on a 1 ms
+ramp: 1.27 V at ss_cold, 1.29 V at ff_hot, 1.20 V at ff, 105 C, slow
+passives) and doubles the current that
 moves ``supply_ok``.
 
 On the four drawn leaves (``signoff sim`` of ``powercycle`` and ``powerup``
